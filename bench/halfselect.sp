@@ -1,0 +1,309 @@
+Half-select test of one written column and its row neighbours
+.option method=gear reltol=1e-3
+
+* supplies
+VDD VDD 0 {vdd_low}
+VDDA VDDA 0 {vdd_low}
+
+* static inputs through kit buffers
+VHI HIS 0 {vdd_low}
+RHI HIS HIB 1k
+XBHI HI HIB VDD 0 sg13g2_buf_1
+VLO LOS 0 0
+RLO LOS LOB 1k
+XBLO LO LOB VDD 0 sg13g2_buf_1
+
+* GO, precharge off and write data: a write 0 at 4 ns, a write 1 at 18 ns
+VGO GOS 0 PULSE(0 {vdd_low} 4n 100p 100p 10n 14n 2)
+RGO GOS GOB 1k
+XBGO GO GOB VDD 0 sg13g2_buf_1
+VPRE PRES 0 PULSE(0 {vdd_low} 4n 100p 100p 12n 14n 2)
+RPRE PRES PREB 1k
+XBPRE PRE_N PREB VDD 0 sg13g2_buf_1
+VDIN DINS 0 PULSE(0 {vdd_low} 11n 100p 100p 14n 28n 1)
+RDIN DINS DINB 1k
+XBDIN DIN DINB VDD 0 sg13g2_buf_1
+
+* STOP, GO delayed by a gate chain and cleared with GO
+* Four delay gates put STOP 1.3 ns after WL at ss 0.85 V 0 C, where the write 1
+* completes 0.55 ns ahead of it.
+XSD1 SD1 GO VDD 0 sg13g2_dlygate4sd3_1
+XSD2 SD2 SD1 VDD 0 sg13g2_dlygate4sd3_1
+XSD3 SD3 SD2 VDD 0 sg13g2_dlygate4sd3_1
+XSD4 SD4 SD3 VDD 0 sg13g2_dlygate4sd3_1
+XSTOP STOP GO SD4 VDD 0 sg13g2_and2_1
+
+* row decoder, row 10 addressed
+XDEC LO HI LO HI GO STOP
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ VVSS0 VVSS1 VVSS2 VVSS3 VVSS4 VVSS5 VVSS6 VVSS7 VVSS8 VVSS9 VVSS10 VVSS11 VVSS12 VVSS13 VVSS14 VVSS15
++ RWL VDDA VDD 0 row_decoder
+
+* write driver, column select 1, data bit 1 toggling
+XWD LO HI LO LO LO DIN LO LO HI GO RWL
++ WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
++ WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
++ RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
++ VDD 0 write_driver
+
+* written column 5
+XC0 WL0 VVSS0 WLA5 WLB5 RBL5 VDDA 0 bitcell
+XC1 WL1 VVSS1 WLA5 WLB5 RBL5 VDDA 0 bitcell
+XC2 WL2 VVSS2 WLA5 WLB5 RBL5 VDDA 0 bitcell
+XC3 WL3 VVSS3 WLA5 WLB5 RBL5 VDDA 0 bitcell
+XC4 WL4 VVSS4 WLA5 WLB5 RBL5 VDDA 0 bitcell
+XC5 WL5 VVSS5 WLA5 WLB5 RBL5 VDDA 0 bitcell
+XC6 WL6 VVSS6 WLA5 WLB5 RBL5 VDDA 0 bitcell
+XC7 WL7 VVSS7 WLA5 WLB5 RBL5 VDDA 0 bitcell
+XC8 WL8 VVSS8 WLA5 WLB5 RBL5 VDDA 0 bitcell
+XC9 WL9 VVSS9 WLA5 WLB5 RBL5 VDDA 0 bitcell
+XC10 WL10 VVSS10 WLA5 WLB5 RBL5 VDDA 0 bitcell
+XC11 WL11 VVSS11 WLA5 WLB5 RBL5 VDDA 0 bitcell
+XC12 WL12 VVSS12 WLA5 WLB5 RBL5 VDDA 0 bitcell
+XC13 WL13 VVSS13 WLA5 WLB5 RBL5 VDDA 0 bitcell
+XC14 WL14 VVSS14 WLA5 WLB5 RBL5 VDDA 0 bitcell
+XC15 WL15 VVSS15 WLA5 WLB5 RBL5 VDDA 0 bitcell
+
+* row neighbours in row 10
+XN4 WL10 VVSS10 WLA4 WLB4 RBL4 VDDA 0 bitcell
+XN6 WL10 VVSS10 WLA6 WLB6 RBL6 VDDA 0 bitcell
+XN7 WL10 VVSS10 WLA7 WLB7 RBL7 VDDA 0 bitcell
+
+* RBL precharge and wire
+XPRE5 RBL5 PRE_N VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+CRBL5 RBL5 0 6f
+XPRE4 RBL4 PRE_N VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+CRBL4 RBL4 0 6f
+XPRE6 RBL6 PRE_N VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+CRBL6 RBL6 0 6f
+XPRE7 RBL7 PRE_N VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+CRBL7 RBL7 0 6f
+
+* gates of the 12 cells of row 10 that are left out, and word-line wire
+XLWN 0 WL10 0 0 sg13_lv_nmos w=3.6u l=0.13u
+XLWP VDDA WL10 VDDA VDDA sg13_lv_pmos w=1.8u l=0.13u
+CWL0 WL0 0 12f
+CVV0 VVSS0 0 12f
+CWL1 WL1 0 12f
+CVV1 VVSS1 0 12f
+CWL2 WL2 0 12f
+CVV2 VVSS2 0 12f
+CWL3 WL3 0 12f
+CVV3 VVSS3 0 12f
+CWL4 WL4 0 12f
+CVV4 VVSS4 0 12f
+CWL5 WL5 0 12f
+CVV5 VVSS5 0 12f
+CWL6 WL6 0 12f
+CVV6 VVSS6 0 12f
+CWL7 WL7 0 12f
+CVV7 VVSS7 0 12f
+CWL8 WL8 0 12f
+CVV8 VVSS8 0 12f
+CWL9 WL9 0 12f
+CVV9 VVSS9 0 12f
+CWL10 WL10 0 12f
+CVV10 VVSS10 0 12f
+CWL11 WL11 0 12f
+CVV11 VVSS11 0 12f
+CWL12 WL12 0 12f
+CVV12 VVSS12 0 12f
+CWL13 WL13 0 12f
+CVV13 VVSS13 0 12f
+CWL14 WL14 0 12f
+CVV14 VVSS14 0 12f
+CWL15 WL15 0 12f
+CVV15 VVSS15 0 12f
+
+* replica column load
+XLRWL 0 RWL 0 0 sg13_lv_nmos w=4.8u l=0.13u
+CRWL RWL 0 6f
+
+* column lines of the other columns
+CWLA0 WLA0 0 15.6f
+CWLB0 WLB0 0 15.6f
+CRBL0 RBL0 0 15f
+CWLA1 WLA1 0 15.6f
+CWLB1 WLB1 0 15.6f
+CRBL1 RBL1 0 15f
+CWLA2 WLA2 0 15.6f
+CWLB2 WLB2 0 15.6f
+CRBL2 RBL2 0 15f
+CWLA3 WLA3 0 15.6f
+CWLB3 WLB3 0 15.6f
+CRBL3 RBL3 0 15f
+CWLA4 WLA4 0 15f
+CWLB4 WLB4 0 15f
+CWLA5 WLA5 0 6f
+CWLB5 WLB5 0 6f
+CWLA6 WLA6 0 15f
+CWLB6 WLB6 0 15f
+CWLA7 WLA7 0 15f
+CWLB7 WLB7 0 15f
+CWLA8 WLA8 0 15.6f
+CWLB8 WLB8 0 15.6f
+CRBL8 RBL8 0 15f
+CWLA9 WLA9 0 15.6f
+CWLB9 WLB9 0 15.6f
+CRBL9 RBL9 0 15f
+CWLA10 WLA10 0 15.6f
+CWLB10 WLB10 0 15.6f
+CRBL10 RBL10 0 15f
+CWLA11 WLA11 0 15.6f
+CWLB11 WLB11 0 15.6f
+CRBL11 RBL11 0 15f
+CWLA12 WLA12 0 15.6f
+CWLB12 WLB12 0 15.6f
+CRBL12 RBL12 0 15f
+CWLA13 WLA13 0 15.6f
+CWLB13 WLB13 0 15.6f
+CRBL13 RBL13 0 15f
+CWLA14 WLA14 0 15.6f
+CWLB14 WLB14 0 15.6f
+CRBL14 RBL14 0 15f
+CWLA15 WLA15 0 15.6f
+CWLB15 WLB15 0 15.6f
+CRBL15 RBL15 0 15f
+
+* preload, with every X node discharged as an earlier access of its row leaves it
+* (the deepest charge sharing when WLA or WLB opens)
+.ic v(xc0.q)=0 v(xc0.qb)={vdd_low} v(xc0.x)=0 v(xc1.q)={vdd_low} v(xc1.qb)=0 v(xc1.x)=0 v(xc2.q)=0 v(xc2.qb)={vdd_low} v(xc2.x)=0
+.ic v(xc3.q)={vdd_low} v(xc3.qb)=0 v(xc3.x)=0 v(xc4.q)=0 v(xc4.qb)={vdd_low} v(xc4.x)=0 v(xc5.q)={vdd_low} v(xc5.qb)=0 v(xc5.x)=0
+.ic v(xc6.q)=0 v(xc6.qb)={vdd_low} v(xc6.x)=0 v(xc7.q)={vdd_low} v(xc7.qb)=0 v(xc7.x)=0 v(xc8.q)=0 v(xc8.qb)={vdd_low} v(xc8.x)=0
+.ic v(xc9.q)={vdd_low} v(xc9.qb)=0 v(xc9.x)=0 v(xc10.q)={vdd_low} v(xc10.qb)=0 v(xc10.x)=0 v(xc11.q)={vdd_low} v(xc11.qb)=0 v(xc11.x)=0
+.ic v(xc12.q)=0 v(xc12.qb)={vdd_low} v(xc12.x)=0 v(xc13.q)={vdd_low} v(xc13.qb)=0 v(xc13.x)=0 v(xc14.q)=0 v(xc14.qb)={vdd_low} v(xc14.x)=0
+.ic v(xc15.q)={vdd_low} v(xc15.qb)=0 v(xc15.x)=0 v(xn4.q)={vdd_low} v(xn4.qb)=0 v(xn4.x)=0 v(xn6.q)=0 v(xn6.qb)={vdd_low} v(xn6.x)=0
+.ic v(xn7.q)={vdd_low} v(xn7.qb)=0 v(xn7.x)=0
+
+.tran 20p 32n 0 200p
+.save v(xc0.q) v(xc0.qb) v(xc1.q) v(xc1.qb) v(xc2.q) v(xc2.qb) v(xc3.q) v(xc3.qb) v(xc4.q) v(xc4.qb) v(xc5.q) v(xc5.qb) v(xc6.q) v(xc6.qb) v(xc7.q) v(xc7.qb) v(xc8.q) v(xc8.qb) v(xc9.q) v(xc9.qb) v(xc10.q) v(xc10.qb) v(xc11.q) v(xc11.qb) v(xc12.q) v(xc12.qb) v(xc13.q) v(xc13.qb) v(xc14.q) v(xc14.qb) v(xc15.q) v(xc15.qb) v(xn4.q) v(xn4.qb) v(xn6.q) v(xn6.qb) v(xn7.q) v(xn7.qb)
+
+.control
+run
+
+* check the state of every cell before the first write and after each write
+let flips = 0
+let margin = 10
+let win0 = (time ge 2.5e-9) * (time le 3.5e-9)
+let win1 = (time ge 16.5e-9) * (time le 17.5e-9)
+let win2 = (time ge 30.5e-9) * (time le 31.5e-9)
+let d = -(v(xc0.q) - v(xc0.qb))
+let hold = vecmax(d - 10 * (1 - win0))
+let after0 = vecmax(d - 10 * (1 - win1))
+let after1 = vecmax(d - 10 * (1 - win2))
+let flips = flips + (hold lt 0) + ((after0 lt 0) + (after1 lt 0) gt 0)
+let margin = margin + (vecmin(d) - margin) * (vecmin(d) lt margin)
+let d = (v(xc1.q) - v(xc1.qb))
+let hold = vecmax(d - 10 * (1 - win0))
+let after0 = vecmax(d - 10 * (1 - win1))
+let after1 = vecmax(d - 10 * (1 - win2))
+let flips = flips + (hold lt 0) + ((after0 lt 0) + (after1 lt 0) gt 0)
+let margin = margin + (vecmin(d) - margin) * (vecmin(d) lt margin)
+let d = -(v(xc2.q) - v(xc2.qb))
+let hold = vecmax(d - 10 * (1 - win0))
+let after0 = vecmax(d - 10 * (1 - win1))
+let after1 = vecmax(d - 10 * (1 - win2))
+let flips = flips + (hold lt 0) + ((after0 lt 0) + (after1 lt 0) gt 0)
+let margin = margin + (vecmin(d) - margin) * (vecmin(d) lt margin)
+let d = (v(xc3.q) - v(xc3.qb))
+let hold = vecmax(d - 10 * (1 - win0))
+let after0 = vecmax(d - 10 * (1 - win1))
+let after1 = vecmax(d - 10 * (1 - win2))
+let flips = flips + (hold lt 0) + ((after0 lt 0) + (after1 lt 0) gt 0)
+let margin = margin + (vecmin(d) - margin) * (vecmin(d) lt margin)
+let d = -(v(xc4.q) - v(xc4.qb))
+let hold = vecmax(d - 10 * (1 - win0))
+let after0 = vecmax(d - 10 * (1 - win1))
+let after1 = vecmax(d - 10 * (1 - win2))
+let flips = flips + (hold lt 0) + ((after0 lt 0) + (after1 lt 0) gt 0)
+let margin = margin + (vecmin(d) - margin) * (vecmin(d) lt margin)
+let d = (v(xc5.q) - v(xc5.qb))
+let hold = vecmax(d - 10 * (1 - win0))
+let after0 = vecmax(d - 10 * (1 - win1))
+let after1 = vecmax(d - 10 * (1 - win2))
+let flips = flips + (hold lt 0) + ((after0 lt 0) + (after1 lt 0) gt 0)
+let margin = margin + (vecmin(d) - margin) * (vecmin(d) lt margin)
+let d = -(v(xc6.q) - v(xc6.qb))
+let hold = vecmax(d - 10 * (1 - win0))
+let after0 = vecmax(d - 10 * (1 - win1))
+let after1 = vecmax(d - 10 * (1 - win2))
+let flips = flips + (hold lt 0) + ((after0 lt 0) + (after1 lt 0) gt 0)
+let margin = margin + (vecmin(d) - margin) * (vecmin(d) lt margin)
+let d = (v(xc7.q) - v(xc7.qb))
+let hold = vecmax(d - 10 * (1 - win0))
+let after0 = vecmax(d - 10 * (1 - win1))
+let after1 = vecmax(d - 10 * (1 - win2))
+let flips = flips + (hold lt 0) + ((after0 lt 0) + (after1 lt 0) gt 0)
+let margin = margin + (vecmin(d) - margin) * (vecmin(d) lt margin)
+let d = -(v(xc8.q) - v(xc8.qb))
+let hold = vecmax(d - 10 * (1 - win0))
+let after0 = vecmax(d - 10 * (1 - win1))
+let after1 = vecmax(d - 10 * (1 - win2))
+let flips = flips + (hold lt 0) + ((after0 lt 0) + (after1 lt 0) gt 0)
+let margin = margin + (vecmin(d) - margin) * (vecmin(d) lt margin)
+let d = (v(xc9.q) - v(xc9.qb))
+let hold = vecmax(d - 10 * (1 - win0))
+let after0 = vecmax(d - 10 * (1 - win1))
+let after1 = vecmax(d - 10 * (1 - win2))
+let flips = flips + (hold lt 0) + ((after0 lt 0) + (after1 lt 0) gt 0)
+let margin = margin + (vecmin(d) - margin) * (vecmin(d) lt margin)
+let d = (v(xc10.q) - v(xc10.qb))
+let hold = vecmax(d - 10 * (1 - win0))
+let after0 = vecmax(d - 10 * (1 - win1))
+let after1 = vecmax(d - 10 * (1 - win2))
+let flips = flips + (hold lt 0) + ((after0 gt 0) + (after1 lt 0) gt 0)
+let d = (v(xc11.q) - v(xc11.qb))
+let hold = vecmax(d - 10 * (1 - win0))
+let after0 = vecmax(d - 10 * (1 - win1))
+let after1 = vecmax(d - 10 * (1 - win2))
+let flips = flips + (hold lt 0) + ((after0 lt 0) + (after1 lt 0) gt 0)
+let margin = margin + (vecmin(d) - margin) * (vecmin(d) lt margin)
+let d = -(v(xc12.q) - v(xc12.qb))
+let hold = vecmax(d - 10 * (1 - win0))
+let after0 = vecmax(d - 10 * (1 - win1))
+let after1 = vecmax(d - 10 * (1 - win2))
+let flips = flips + (hold lt 0) + ((after0 lt 0) + (after1 lt 0) gt 0)
+let margin = margin + (vecmin(d) - margin) * (vecmin(d) lt margin)
+let d = (v(xc13.q) - v(xc13.qb))
+let hold = vecmax(d - 10 * (1 - win0))
+let after0 = vecmax(d - 10 * (1 - win1))
+let after1 = vecmax(d - 10 * (1 - win2))
+let flips = flips + (hold lt 0) + ((after0 lt 0) + (after1 lt 0) gt 0)
+let margin = margin + (vecmin(d) - margin) * (vecmin(d) lt margin)
+let d = -(v(xc14.q) - v(xc14.qb))
+let hold = vecmax(d - 10 * (1 - win0))
+let after0 = vecmax(d - 10 * (1 - win1))
+let after1 = vecmax(d - 10 * (1 - win2))
+let flips = flips + (hold lt 0) + ((after0 lt 0) + (after1 lt 0) gt 0)
+let margin = margin + (vecmin(d) - margin) * (vecmin(d) lt margin)
+let d = (v(xc15.q) - v(xc15.qb))
+let hold = vecmax(d - 10 * (1 - win0))
+let after0 = vecmax(d - 10 * (1 - win1))
+let after1 = vecmax(d - 10 * (1 - win2))
+let flips = flips + (hold lt 0) + ((after0 lt 0) + (after1 lt 0) gt 0)
+let margin = margin + (vecmin(d) - margin) * (vecmin(d) lt margin)
+let d = (v(xn4.q) - v(xn4.qb))
+let hold = vecmax(d - 10 * (1 - win0))
+let after0 = vecmax(d - 10 * (1 - win1))
+let after1 = vecmax(d - 10 * (1 - win2))
+let flips = flips + (hold lt 0) + ((after0 lt 0) + (after1 lt 0) gt 0)
+let margin = margin + (vecmin(d) - margin) * (vecmin(d) lt margin)
+let d = -(v(xn6.q) - v(xn6.qb))
+let hold = vecmax(d - 10 * (1 - win0))
+let after0 = vecmax(d - 10 * (1 - win1))
+let after1 = vecmax(d - 10 * (1 - win2))
+let flips = flips + (hold lt 0) + ((after0 lt 0) + (after1 lt 0) gt 0)
+let margin = margin + (vecmin(d) - margin) * (vecmin(d) lt margin)
+let d = (v(xn7.q) - v(xn7.qb))
+let hold = vecmax(d - 10 * (1 - win0))
+let after0 = vecmax(d - 10 * (1 - win1))
+let after1 = vecmax(d - 10 * (1 - win2))
+let flips = flips + (hold lt 0) + ((after0 lt 0) + (after1 lt 0) gt 0)
+let margin = margin + (vecmin(d) - margin) * (vecmin(d) lt margin)
+
+let min_margin_mv = 1000 * margin
+echo "flips = $&flips"
+echo "min_margin_mv = $&min_margin_mv"
+.endc
+
+.end

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed by reading before any circuit existed, and again later by a second reading. This table keeps each finding with its failing case, its severity, the fix as built and the run that covers it. No limit of the specification was eased.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R1
+     - SAE, the word-line end and PRE_N left the sequencer together. At ff 1.32 V the precharge lifts a discharged RBL past the sense threshold in about 100 ps, so reads of 0 returned 1.
+     - High
+     - STOP from the replica timer ends WL and RWL in the row decoder and starts a self-timed SAE pulse in the timer. PCH, and with it PRE_N, follows the fall of SAE by three gates. DONE rises only after the replica bitline is restored, and the sequencer is on no path inside the access.
+     - access_fast and access_low check Q at the end of each read cycle, after the precharge, and fail when it changed. pattern_fast and pattern_low.
+   * - R2
+     - After a write 0 the RBL stayed low, so a following write 1 raised WLB on a low RBL and a column-half-selected cell with QB = 1 lost QB. A read right after a write started on an unprecharged RBL.
+     - High
+     - write_driver drives the RBL first, raises WLA or WLB after it, keeps them up until RWL has been seen high and then low, and releases the RBL drive last. The row decoder's enable rises later than WLA and WLB. The precharge restores every RBL before DONE.
+     - halfselect (a write 0, then a write 1, on one column). access benches (a read of the other row at the same column select right after a write that drove two of its RBLs low).
+   * - R3
+     - Plain replica cells power up at random and share the row VVSS, so DONE could fail to come.
+     - High
+     - bitcell_replica is strapped (Q at VSS, QB at VDDA, MR2 to VSS). Two of the sixteen replica cells have MR2 on RWL, the rest on VSS.
+     - replica_ratio in the access benches. LVS of the drawn array is still to come.
+   * - R4
+     - A checkerboard alone makes every word of rows 0 and 15 all-zero or all-one, so swapped data bits or column selects go unseen.
+     - Medium
+     - The pattern writes 0011, 0101, 1100 and 1010 at column selects 0 to 3 of rows 0 and 15, reads them all back after both rows are written, then does the same with the inverse words.
+     - pattern benches, and tests/test_benches.py for the plan of the pattern.
+   * - R5
+     - About 1,400 runs, 38 of them on the whole macro, do not fit the 30-minute aim.
+     - Medium
+     - Whole-macro decks use gear, reltol 1e-3, KLU and a TMAX of 300 ps (no shorter than the d_cosim delay), save only what they measure and print cpu_s. The pattern benches allow 60 minutes.
+     - cpu_s of every whole-macro bench and the wall time of each CI run, both in the README.
+   * - R6
+     - Kind models runs no DRC or LVS, so a fault in the drawn array would go unseen.
+     - High
+     - Not built yet. The drawn array gets a configuration of kind analog with a row of its own.
+     - Listed in signoff/pending (sram_array_layout).
+   * - R7
+     - Inverting the replica delay setting moves the model and the transistors alike, so model_agreement cannot catch it.
+     - Medium
+     - Not built yet. The model will carry its own test that the committed timing table equals a fresh characterisation.
+     - Listed in signoff/pending (model_agreement, fault_replica_delay_inverted).
+   * - R8
+     - Counting every device with a supply across it in standby gave 750 nA against 500 nA.
+     - High
+     - VDDA feeds only what holds the array. The sixteen VVSS pull-downs share a footer that is off in standby. In this kit a longer NMOS leaks more (reverse short-channel effect), so MAL, MAR and the pull-downs stay at 0.13 um and only the cell pull-ups are lengthened to 0.3 um. The write driver's RBL drive is a stack.
+     - standby at ff_hot, which also prints the whole macro's current.
+   * - R9
+     - The fast-range stages summed to 2.8 ns, over the 2.5 ns stretch row, and DONE crossed d_cosim twice in the access.
+     - Medium
+     - Local STOP and SAE as in R1. The launch delay comes from the kit's slow Liberty (fast range) and an ngspice run of the kit's cells at 0.85 V (low range).
+     - access_fast and access_low.
+   * - R10
+     - With MP1 gated by WLB the write becomes a ratioed fight and the write margin stays near 0.3 V, so that fault might not fail.
+     - Low
+     - The planted fault swaps the gates of MAL and MAR. The WLA ramp then writes nothing, and wm_mv goes to zero or below (minus the surviving lobe of the write-bias butterfly), which fails write_margin at every corner.
+     - The [[fault]] mal_mar_swapped on spec:write_margin.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - S1
+     - replica_ratio and write_ratio are printed but held to no limit, and only nominal devices are simulated. A 3-sigma slow read stack, or an all-zero row lifting VVSS, can outlast a STOP that has 20 % margin nominally.
+     - High
+     - The project's own rows hold both ratios to at least 1.2 in the access benches at every corner. The fast-range delay is set for about twice the nominal cell delay at ss 1.08 V, because a 40-sample run of one read stack gave mean plus 3 sigma at 1.27 times the mean at ss_cold. A column-plus-replica bench with mismatch and an all-zero row is not built yet.
+     - Project rows replica_margin_* and write_time_margin_*. The mismatch bench is listed in signoff/pending.
+   * - S2
+     - The rows on the extracted array run on the schematic array, because nothing puts the extraction into sram_core.
+     - High
+     - Not built yet: the array is not drawn. Every figure of those rows is reported as a schematic figure until then.
+     - Listed in signoff/pending (sram_array_layout).
+   * - S3
+     - An asynchronous reset in the middle of a write cleared the address with GO, so another row's WL could pulse while WLA was still high, and the precharge could return while WLA was high.
+     - High
+     - The sequencer drops GO at once but clears RA, COL, DIN, WRITE and MODE_LOW only at the second CLK edge of the reset. The replica timer holds PRE_N high for two slow stages after GO falls, so WLA and WLB are low before the precharge returns.
+     - A transistor run with a reset during a write is not built yet and is listed in signoff/pending.
+   * - S4
+     - Substrate ties only along the array edges leave the middle of a 60 um array about 30 um from a tie, beyond the 20 um latch-up rule.
+     - Medium
+     - Not built yet. The layout is to place tie strips inside the array at a spacing that keeps every N+ area within 20 um, the replica column included, and the project's rule script is to fail on a violation.
+     - Listed in signoff/pending (sram_array_layout).

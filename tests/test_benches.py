@@ -1,0 +1,125 @@
+# Whole-macro bench generator and its measurements
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import gen_array  # noqa: E402
+import gen_benches  # noqa: E402
+
+PSP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
+
+
+def run_ngspice(folder, body):
+    """Run a small deck; returns its output."""
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    deck = folder / "deck.sp"
+    deck.write_text(body)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    return done.stdout + done.stderr
+
+
+def values(text, name):
+    return [float(line.split("=")[1]) for line in text.splitlines() if line.split("=")[0].strip() == name and line.split("=")[1].strip()]
+
+
+# Generated files
+def test_committed_decks_are_current(tmp_path):
+    print("regenerating the benches and the array")
+    gen_benches.main.__globals__["sys"].argv = ["gen_benches.py", str(tmp_path)]
+    gen_benches.main()
+    for made in tmp_path.glob("*.sp"):
+        assert made.read_text() == (ROOT / "bench" / made.name).read_text(), made.name
+    gen_array.main.__globals__["sys"].argv = ["gen_array.py", str(tmp_path / "sram_array.sp")]
+    gen_array.main()
+    assert (tmp_path / "sram_array.sp").read_text() == (ROOT / "netlist/sram_array.sp").read_text()
+
+
+def test_array_holds_every_cell_once():
+    text = gen_array.netlist()
+    cells = [line.split()[0] for line in text.splitlines() if line.endswith(" bitcell")]
+    assert len(cells) == 256 and len(set(cells)) == 256
+    replica = [line for line in text.splitlines() if line.endswith(" bitcell_replica")]
+    assert len(replica) == 16
+    assert sum(line.split()[1] == "RWL" for line in replica) == len(gen_array.REPLICA_ACTIVE)
+
+
+# Pattern plan
+def test_pattern_writes_unequal_words_then_their_inverse():
+    stimulus, reads, memory = gen_benches.pattern_plan(8.0, 0)
+    writes = [access for access in stimulus.accesses if access[0]]
+    assert len(writes) == 16 and len(reads) == 16
+    assert {data for _, _, _, data in writes[:8]} == {0b0011, 0b0101, 0b1100, 0b1010}
+    assert [data ^ 15 for _, _, _, data in writes[:8]] == [data for _, _, _, data in writes[8:]]
+    # Both rows are written before either is read
+    first_read = min(index for index, _ in reads)
+    assert all(stimulus.accesses[index][0] for index in range(first_read))
+
+
+def test_pattern_expects_what_was_written():
+    stimulus, reads, memory = gen_benches.pattern_plan(8.0, 0)
+    for index, expected in reads:
+        _, row, select, _ = stimulus.accesses[index]
+        last = [data for write, r, s, data in stimulus.accesses[:index] if write and (r, s) == (row, select)][-1]
+        assert expected == last
+    # Rows 0 and 15 end with the inverse words, the rest with the checkerboard
+    for (row, column), value in memory.items():
+        if row in (0, 15):
+            assert value == ((gen_benches.WORDS[column % 4] ^ 15) >> (column // 4)) & 1
+        else:
+            assert value == (row + column) % 2
+
+
+def test_inputs_change_half_a_period_before_their_edge():
+    stimulus = gen_benches.Stimulus(10.0, 1)
+    stimulus.access(True, 15, 3, 0b1001)
+    pins = stimulus.pins()
+    when = stimulus.clock_rise(0) - 5.0
+    assert pins["A5"] == [(when, 1)] and pins["A2"] == [(when, 1)] and pins["A0"] == [(when, 1)]
+    assert pins["D3"] == [(when, 1)] and pins["D1"] == [(when, 0)]
+    assert pins["MODE"] == [(when, 1)]
+    assert pins["EN"][-1][1] == 0
+
+
+# Measurements in ngspice
+def measurement_deck(edges, levels):
+    """Q rises at each of edges (ns after the CLK edges at 10 and 30 ns); levels are checked at 19 and 39 ns."""
+    points = ["0 0"]
+    for rise, delay in zip((10.0, 30.0), edges):
+        points.append(f"{rise + delay:.3f}n 0 {rise + delay + 0.02:.3f}n 1.2 {rise + 9:.3f}n 1.2 {rise + 9.02:.3f}n 0")
+    lines = ["* measurement test", f"VQ q 0 PWL({' '.join(points)})", "R1 q 0 1k", ".tran 10p 40n", ".control", "run",
+             "let half = 0.6", "let failures = 0", "let slowest = 0"]
+    for rise, level in zip((10.0, 30.0), levels):
+        lines += gen_benches.check_level("v(q)", rise + 8.5, level)
+        lines += gen_benches.access_time("v(q)", rise, rise + 8.5, 1)
+    lines += ['echo "failures = $&failures"', "let t_access_ns = slowest * 1e9", 'echo "t_access_ns = $&t_access_ns"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("edges", [(1.5, 3.0), (3.0, 1.5)])
+def test_access_time_takes_the_slower_read_in_either_order(tmp_path, edges):
+    text = run_ngspice(tmp_path, measurement_deck(edges, (1, 1)))
+    assert values(text, "failures") == [0]
+    # 50 % is reached 10 ps into each 20 ps edge
+    assert values(text, "t_access_ns") == [pytest.approx(3.01, abs=0.005)]
+
+
+def test_wrong_levels_are_counted(tmp_path):
+    text = run_ngspice(tmp_path, measurement_deck((1.5, 2.0), (0, 1)))
+    assert values(text, "failures") == [1]
+
+
+def test_cpu_seconds_inside_ngspice(tmp_path):
+    text = run_ngspice(tmp_path, f"* cpu\nR1 a 0 1k\nV1 a 0 1\n.tran 1n 10n\n.control\nrun\nshell sh {ROOT}/bench/cpu_seconds.sh\n.endc\n.end\n")
+    seconds = values(text, "cpu_s")
+    assert len(seconds) == 1 and 0 <= seconds[0] < 60
+
+
+def test_cpu_seconds_outside_ngspice_fails():
+    done = subprocess.run(["sh", str(ROOT / "bench/cpu_seconds.sh")], capture_output=True, text=True)
+    assert done.returncode != 0 and "Error" in done.stdout and "cpu_s =" not in done.stdout
