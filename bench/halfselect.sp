@@ -33,8 +33,8 @@ XSD3 SD3 SD2 VDD 0 sg13g2_dlygate4sd3_1
 XSD4 SD4 SD3 VDD 0 sg13g2_dlygate4sd3_1
 XSTOP STOP GO SD4 VDD 0 sg13g2_and2_1
 
-* row decoder, row 10 addressed
-XDEC LO HI LO HI GO STOP
+* row decoder, row 10 addressed for a write
+XDEC LO HI LO HI GO HI STOP
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VVSS0 VVSS1 VVSS2 VVSS3 VVSS4 VVSS5 VVSS6 VVSS7 VVSS8 VVSS9 VVSS10 VVSS11 VVSS12 VVSS13 VVSS14 VVSS15
 + RWL VDDA VDD 0 row_decoder
@@ -180,6 +180,7 @@ CRBL15 RBL15 0 15f
 
 .control
 run
+shell sh $ROOT/bench/cpu_seconds.sh
 
 * check the state of every cell before the first write and after each write
 let flips = 0

@@ -23,5 +23,5 @@ Fix
 The column gates now take ARM, which is DRV through two more inverters. The
 RBL pull-down was also made a stack of two 2 um NMOS and its gate NOR2
 2 um pull-ups. RBL now settles 106 ps before WLA at ff and 255 ps before at
-ss 1.08 V. The decoder enable delay grew by two inverters to keep the lead
-of WL over WLA at 110 ps at ff.
+ss 1.08 V. The write delay in the row decoder keeps WL at least 100 ps
+behind WLA and WLB (see decoder_read_delay.rst).

@@ -30,10 +30,14 @@ pull-downs, and its on resistance rises only from 20 ohm to 24 ohm.
 Standby at ff 85 C 0.95 V              Current
 =====================================  ==========
 Row decoder, VDDA                      16 nA
-Row decoder, VDD                       277 nA
+Row decoder, VDD                       419 nA
 Write driver, VDD                      398 to 429 nA
 Write driver, into each RBL            0.83 nA
 =====================================  ==========
 
-The VVSS of the selected row stays under 92 mV at ff 1.32 V 85 C with all
+The decoder's VDD current rose from 277 nA when its read path was widened
+for speed. It does not count toward the array standby budget, which is the
+current into VDDA.
+
+The VVSS of the selected row stays under 89 mV at ff 1.32 V 85 C with all
 16 cells of the row discharging their RBLs.

@@ -25,3 +25,27 @@ at tt, 314 ps at ss 1.08 V and 741 ps at ss 0.85 V.
 
 The drive gate also falls two stages late when GO falls, so the same order
 holds when GO ends an access before RWL has fallen.
+
+Recovery between writes
+-----------------------
+
+After GO falls, the write driver needs ten gate stages to clear the RWL
+latch and the release delay, and ENDD falls 1.9 ns after GO at ss 0.85 V
+0 C. Until then GOD cannot rise, so a write that starts early raises WLA and
+WLB late while the word line keeps its own timing.
+
+Two writes back to back at ss 0.85 V 0 C, in the block testbench with STOP
+from a buffered pulse, gave these leads of WL over WLA and WLB in the second
+write.
+
+=================  =============
+GO low between     Lead in the
+the writes (ns)    second write
+=================  =============
+1.76               541 ps
+1.27               113 ps
+0.91               -271 ps
+=================  =============
+
+GO must therefore stay low for at least 1.3 ns at 0.85 V between two
+writes.
