@@ -33,6 +33,17 @@ Reads go through a decoupled two-transistor buffer onto a single-ended read bitl
 
 RESULTS_TABLE
 
+## Sequencer launch delay
+
+The sequencer runs in Icarus through ngspice's d_cosim in the whole-macro benches, so its launch (CLK to GO and the other controls) is the one delay of an access that is not simulated as transistors. The wrapper in bench/cosim adds it to every output change, and `make launch` measures it again.
+
+| Range | Launch | Path and source |
+|---|---|---|
+| Fast | 491 ps | sg13g2_dfrbp_1 CLK to Q plus one sg13g2_buf_1, rising output, from the kit's Liberty sg13g2_stdcell_slow_1p08V_125C (100 ps CLK slew, 7.1 fF on each output) |
+| Low | 1083 ps | The same path simulated in ngspice from the kit's cell netlists at ss, 0.85 V and 0 C (the worse of 0 and 85 C), rising output |
+
+A kit buffer sits on each d_cosim port, so the inputs load the pins and the controls reach the blocks with real edges. The buffers run from their own supply in the benches, and their current is not counted in the read energy.
+
 ## Pins
 
 | Pin | Direction | Description |
