@@ -81,7 +81,7 @@ Second review
    * - S1
      - replica_ratio and write_ratio are printed but held to no limit, and only nominal devices are simulated. A 3-sigma slow read stack, or an all-zero row lifting VVSS, can outlast a STOP that has 20 % margin nominally.
      - High
-     - The project's own rows hold both ratios to at least 1.2 in the access benches at every corner. The fast-range delay is set for about twice the nominal cell delay at ss 1.08 V, because a 40-sample run of one read stack gave mean plus 3 sigma at 1.27 times the mean at ss_cold. A column-plus-replica bench with mismatch and an all-zero row is not built yet.
+     - The project's own rows hold both ratios to at least 1.2 in the access benches at every corner and at 0 and 85 C. The fast-range delay is set for about twice the nominal cell delay at ss 1.08 V, because a 40-sample run of one read stack gave mean plus 3 sigma at 1.27 times the mean at ss_cold. A signoff sim run of both access benches at every corner gave replica_ratio from 1.99 (ss_cold, 0 C, fast range) to 3.91, and write_ratio from 6.9 to 10.6, on nominal devices. A column-plus-replica bench with mismatch and an all-zero row is not built yet.
      - Project rows replica_margin_* and write_time_margin_*. The mismatch bench is listed in signoff/pending.
    * - S2
      - The rows on the extracted array run on the schematic array, because nothing puts the extraction into sram_core.

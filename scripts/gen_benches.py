@@ -213,6 +213,11 @@ def access_time(node, rise, settled, value):
     ]
 
 
+def running_max(name, value):
+    """A control-language line that keeps the larger of name and value in name."""
+    return f"let {name} = ({name} + {value} + abs({name} - {value})) / 2"
+
+
 def core(node):
     return f"xmacro.xcore.{node}"
 
@@ -254,7 +259,7 @@ def access(range_name):
         "let needed = 0",
     ]
     for node in written:
-        lines += [f"meas tran flip when v({node}.q)=v({node}.qb) cross=1", "let needed = (needed + (flip - wl_rise) + abs(needed - (flip - wl_rise))) / 2"]
+        lines += [f"meas tran flip when v({node}.q)=v({node}.qb) cross=1", running_max("needed", "(flip - wl_rise)")]
     lines += [
         "let write_ratio = (wl_fall - wl_rise) / needed",
         "echo \"write_ratio = $&write_ratio\"",
@@ -283,7 +288,7 @@ def access(range_name):
         "let sensed = 0",
     ]
     for node in sensed:
-        lines += [f"meas tran sense when v({node})=half rise=1 from={rise:.3f}n", "let sensed = (sensed + (sense - wl_read) + abs(sensed - (sense - wl_read))) / 2"]
+        lines += [f"meas tran sense when v({node})=half rise=1 from={rise:.3f}n", running_max("sensed", "(sense - wl_read)")]
     lines += [
         "let replica_ratio = (stop_read - wl_read) / sensed",
         "echo \"replica_ratio = $&replica_ratio\"",
