@@ -39,7 +39,7 @@ First review
      - About 1,400 runs, 38 of them on the whole macro, do not fit the 30-minute aim.
      - Medium
      - Whole-macro decks use gear, reltol 1e-3, KLU and a TMAX of 300 ps (no shorter than the d_cosim delay), save only what they measure and print cpu_s. The pattern benches allow 60 minutes.
-     - cpu_s of every whole-macro bench and the wall time of each CI run, both in the README.
+     - cpu_s of every whole-macro bench and the wall time of each CI run, both in the README. The CI run of commit 1b757a4 took 68 minutes on 8 cores, with 30 to 33 CPU minutes for each pattern run.
    * - R6
      - Kind models runs no DRC or LVS, so a fault in the drawn array would go unseen.
      - High
@@ -59,7 +59,7 @@ First review
      - The fast-range stages summed to 2.8 ns, over the 2.5 ns stretch row, and DONE crossed d_cosim twice in the access.
      - Medium
      - Local STOP and SAE as in R1. The launch delay comes from the kit's slow Liberty (fast range) and an ngspice run of the kit's cells at 0.85 V (low range).
-     - access_fast and access_low.
+     - access_fast and access_low. In the CI run of commit 1b757a4 on the schematic, the worst read access was 3.20 ns in the fast range (ss_cold, 85 C) and 8.02 ns in the low range (ss_cold, 0 C). The fast range misses the 2.5 ns stretch row at the slow corners.
    * - R10
      - With MP1 gated by WLB the write becomes a ratioed fight and the write margin stays near 0.3 V, so that fault might not fail.
      - Low

@@ -31,7 +31,66 @@ Reads go through a decoupled two-transistor buffer onto a single-ended read bitl
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run` of the whole configuration in CI on commit 1b757a4, on the schematic netlists with estimated wire capacitance. The array is not drawn yet, so no figure comes from an extracted layout, although the specification asks for the extracted array in the access, standby and energy rows. The worst value over the corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and temperatures that each row names is shown.
+
+| Row | Limit | Result | Worst at | Status |
+|---|---|---|---|---|
+| Functional pattern, fast range, typical corner | 0 failures | 0 | tt | met, schematic |
+| Functional pattern, fast range, every corner | 0 failures | 0 | all five corners | met, schematic |
+| Functional pattern, low-voltage range, every corner | 0 failures | 0 | all five corners | met, schematic |
+| Functional pattern at 0.80 V, ss_cold (stretch) | 0 failures | 0 | ss_cold | met, schematic |
+| Read access, fast range | at most 4 ns | 3.20 ns | ss_cold, 85 C | met, schematic (the extracted array is still to come) |
+| Read access, fast range (stretch) | at most 2.5 ns | 3.20 ns | ss_cold, 85 C | missed, schematic (stretch, gates nothing) |
+| Read access, low-voltage range | at most 20 ns | 8.02 ns | ss_cold, 0 C | met, schematic (the extracted array is still to come) |
+| Hold SNM at 0.85 V, mean minus 3 sigma of 40 samples | at least 50 mV | 296 mV | ff_hot, 85 C | met, schematic |
+| Write margin at 0.85 V, mean minus 3 sigma of 40 samples | at least 100 mV | 338 mV | sf_cold, 0 C | met, schematic |
+| Half-select flips at 0.85 V, 40 samples | 0 | 0 | every corner | met, schematic |
+| Array standby current, ff, 85 C, 0.95 V | at most 500 nA | 306 nA | ff_hot | met, schematic (the extracted array is still to come) |
+| Read energy, tt, 1.2 V, 27 C | at most 2.5 pJ | 2.26 pJ | tt | met, schematic (the extracted array is still to come) |
+| Model read access against the extracted macro | at most 15 % | not built | | open |
+| Sequencer bench, reset test, routed slack and route | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | | open |
+
+The project adds four rows of its own, on the same runs of the access benches: replica_ratio (the word line to STOP, over the word line to the slowest discharging column's sense output) is at least 1.99 in the fast range and 2.24 in the low range, and write_ratio (the word-line pulse over the time the slowest written cell takes to flip) is at least 6.9 and 8.5. All four must be at least 1.2, and none includes mismatch yet.
+
+At tt and 27 C the read access is 2.19 ns in the fast range and 5.33 ns in the low range (access_fast and access_low, same CI run). The standby bench also prints the current of the whole macro, VDD and VDDA together: 1323 nA at ff_hot and 0.95 V, of which the decoder and write driver take most from VDD. Checked once by hand at tt, 1.2 V and 27 C, tightening reltol from 1e-3 to 1e-4 moved t_access_ns of access_fast from 2.222 ns to 2.210 ns and doubled the CPU time.
+
+### Simulation cost
+
+| Bench | Runs in CI | CPU time of one run |
+|---|---|---|
+| pattern_fast | 5 | 30 to 32 min (tt 31.1, ss_cold 31.2) |
+| pattern_low | 6 | 32 to 33 min (tt 33.1, ss_cold 33.0) |
+| access_fast, access_low | 20 | 4.0 to 5.1 min |
+| energy, standby | 2 | 2.7 and 2.2 min |
+| halfselect | 200 | 14 to 27 s |
+| snm, wm | 800 | 0.3 and 0.45 s (from a signoff sim run; these benches print no CPU time) |
+
+The whole CI run took 4,095 s (68 minutes) on 8 cores, over the specification's 30-minute aim, which whole-macro runs of this size cannot meet. The cost is in the time points: the 4,000 devices take about 30 ms of CPU per Newton iteration, with about five iterations a time point, so the pattern benches allow 60 minutes.
+
+### Wire loads
+
+The schematic carries estimated wire capacitance at 0.2 fF/um, from a planned cell pitch of 3.4 um by 2.0 um: 11.6 fF on each WL and VVSS (58 um across 17 columns), 6.4 fF on each WLA, WLB, RBL, RWL and RBL_REP (32 um over 16 rows), and 11.6 fF on PRE_N, SAE and each COL line in the periphery.
+
+## Getting started
+
+You need the machine's EDA tools (ngspice 45, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`) and the sign-off command `signoff`, which is part of this machine and not of this repository.
+
+```
+make          # builds the netlists and the sequencer, runs the typical functional pattern
+make test     # unit tests and the whole sign-off, as CI runs them
+```
+
+`make sim BENCH=access_fast CORNER=ss_cold` runs one bench at one corner while you work. `make benches` retypes the whole-macro benches after a change to scripts/gen_benches.py.
+
+`signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending, which CI prints.
+
+## Timing
+
+The benches run the fast range with an 8 ns clock and the low-voltage range with a 24 ns clock, and every pattern passed at those periods. The minimum clock period and the minimum CLK low time of each range are not characterised yet. An access ends when the replica timer raises DONE after the precharge, and the sequencer then drops GO. A CLK edge that comes while DONE is still high is lost, and between two writes GO must stay low for about 1.3 ns at 0.85 V so that the write driver clears (a block test of the write driver at ss, 0.85 V and 0 C).
+
+Q changes only while SAE is high in a read and holds its value through writes and idle cycles.
+
+The write margin (wm) is VDD minus the WLA level at which the cell flips during a slow ramp. A cell that does not flip is scored as minus the side of its surviving lobe in write bias, so the figure is zero or below and still varies with mismatch.
 
 ## Sequencer launch delay
 
@@ -61,19 +120,6 @@ A kit buffer sits on each d_cosim port, so the inputs load the pins and the cont
 | VSS | ground | |
 
 Hold RST_N low for at least two rising CLK edges. The first access is accepted at the third rising CLK edge after RST_N rises. A reset during an access drops GO at once, and the address and data are held until the second CLK edge of the reset, so an unaddressed word is never written.
-
-## Getting started
-
-You need the machine's EDA tools (ngspice 45, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`) and the sign-off command `signoff`, which is part of this machine and not of this repository.
-
-```
-make          # builds the netlists and the sequencer, runs the typical functional pattern
-make test     # unit tests and the whole sign-off, as CI runs them
-```
-
-`make sim BENCH=access_fast CORNER=ss_cold` runs one bench at one corner while you work. `make benches` retypes the whole-macro benches after a change to scripts/gen_benches.py.
-
-`signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending, which CI prints.
 
 ## Files
 
