@@ -11,4 +11,4 @@ Both benches measured with top-level .meas cards and ran the transient from a .c
 Fix
 ---
 
-Every whole-macro bench measures inside its .control block (meas, let and echo), and none has a top-level .meas card. The rerun of standby through signoff at ff_hot gave i_array_na = 306 nA in one transient.
+Every whole-macro bench measures inside its .control block (meas, let and echo), and none has a top-level .meas card. The rerun of standby through signoff sim at ff_hot, on the schematic, gave i_array_na = 306 nA in one transient.

@@ -6,4 +6,4 @@ The plan gave the write access devices MAL and MAR, and the RBL write pull-downs
 Fix
 ---
 
-Every NMOS in the cell stays at 0.13 um. The PMOS devices behave the usual way (0.54 nA at 0.13 um, 0.23 nA at 0.3 um for 0.15 um width), so the two storage pull-ups MPL and MPR are 0.3 um long. The cell then draws 1.10 nA in the state Q = 0 and 0.81 nA with Q = 1 (VDDA plus RBL, ff, 85 C, 0.95 V, one-cell transient). The write driver's RBL drive uses stacked devices instead of long ones.
+Every NMOS in the cell stays at 0.13 um. The PMOS devices behave the usual way (0.54 nA at 0.13 um, 0.23 nA at 0.3 um for 0.15 um width), so the two storage pull-ups MPL and MPR are 0.3 um long. The cell then draws 1.10 nA in the state Q = 0 and 0.81 nA with Q = 1 (VDDA plus RBL, ff, 85 C, 0.95 V, a one-cell transient on the schematic). The write driver's RBL drive uses stacked devices instead of long ones.

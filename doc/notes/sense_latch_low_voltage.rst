@@ -11,4 +11,4 @@ SAE came from a NOR3 with three PMOS devices in series, and the pulse lasted two
 Fix
 ---
 
-SAE is now a NAND3 followed by a driver, the pulse lasts three slow stages (about 0.9 ns at ss 0.85 V), the latch pass gate is twice as wide, and the Q driver has a small first stage, so LN carries only one inverter and the feedback. The rerun of access_low at tt gave 6.08 ns, and access_low at ss_cold (0.85 V, 0 C) 9.46 ns, with Q held through the precharge in both.
+SAE is now a NAND3 followed by a driver, the pulse lasts three slow stages (about 0.9 ns at ss 0.85 V), the latch pass gate is twice as wide, and the Q driver has a small first stage, so LN carries only one inverter and the feedback. Hand runs of the access_low deck on the schematic, with the first-cut row decoder, then gave 6.08 ns at tt and 9.46 ns at ss_cold (0.85 V, 0 C), with Q held through the precharge in both.
