@@ -52,7 +52,7 @@ Every figure below comes from one `signoff run` of the whole configuration in CI
 
 The project adds four rows of its own, on the same runs of the access benches: replica_ratio (the word line to STOP, over the word line to the slowest discharging column's sense output) is at least 1.99 in the fast range and 2.24 in the low range, and write_ratio (the word-line pulse over the time the slowest written cell takes to flip) is at least 6.9 and 8.5. All four must be at least 1.2, and none includes mismatch yet.
 
-At tt and 27 C the read access is 2.19 ns in the fast range and 5.33 ns in the low range (access_fast and access_low, same CI run). The standby bench also prints the current of the whole macro, VDD and VDDA together: 1323 nA at ff_hot and 0.95 V, of which the decoder and write driver take most from VDD. Checked once by hand at tt, 1.2 V and 27 C, tightening reltol from 1e-3 to 1e-4 moved t_access_ns of access_fast from 2.222 ns to 2.210 ns and doubled the CPU time.
+At the tt corner the read access is 2.19 ns at 0 C and 2.30 ns at 85 C in the fast range, and 5.33 ns and 5.32 ns in the low range (access_fast and access_low, same CI run). The pattern runs at tt and 27 C gave 2.22 ns and 5.32 ns as their slowest reads. The standby bench also prints the current of the whole macro, VDD and VDDA together: 1323 nA at ff_hot and 0.95 V, of which the decoder and write driver take most from VDD. Checked once by hand at tt, 1.2 V and 27 C, tightening reltol from 1e-3 to 1e-4 moved t_access_ns of access_fast from 2.222 ns to 2.210 ns and doubled the CPU time.
 
 ### Simulation cost
 
