@@ -1,7 +1,7 @@
 Channel length and leakage in the bit cell
 ==========================================
 
-The plan gave the write access devices MAL and MAR, and the RBL write pull-downs, longer channels to cut the standby current. In this kit that raises it. At ff, 85 C and 0.95 V an sg13_lv_nmos of 0.3 um width leaks 0.43 nA at 0.13 um length, 1.5 nA at 0.2 um and 3.2 nA at 0.3 um with its gate at 0 V, because the threshold voltage falls with length (reverse short-channel effect). A bit cell with MAL and MAR at 0.2 um drew 2.3 nA from VDDA and its precharged RBL.
+The standby budget of the sram64x4 architecture (section Budgets) gave the write access devices MAL and MAR, and the RBL write pull-downs, longer channels to cut the standby current. In this kit that raises it. At ff, 85 C and 0.95 V an sg13_lv_nmos of 0.3 um width leaks 0.43 nA at 0.13 um length, 1.5 nA at 0.2 um and 3.2 nA at 0.3 um with its gate at 0 V, because the threshold voltage falls with length (reverse short-channel effect). A bit cell with MAL and MAR at 0.2 um drew 2.3 nA from VDDA and its precharged RBL.
 
 Fix
 ---
