@@ -65,7 +65,7 @@ At the tt corner the read access is 2.19 ns at 0 C and 2.30 ns at 85 C in the fa
 | halfselect | 200 | 14 to 27 s |
 | snm, wm | 800 | 0.3 and 0.45 s (from a signoff sim run; these benches print no CPU time) |
 
-The whole CI run took 4,095 s (68 minutes) on 8 cores, over the specification's 30-minute aim, which whole-macro runs of this size cannot meet. The cost is in the time points: the 4,000 devices take about 30 ms of CPU per Newton iteration, with about five iterations a time point, so the pattern benches allow 60 minutes.
+The whole CI run took 4,095 s (68 minutes) on 8 cores, and a second one on commit 6520a0b, with the same netlists and benches and the same figures, took 3,578 s (60 minutes). Both are over the specification's 30-minute aim, which whole-macro runs of this size cannot meet. The cost is in the time points: the 4,000 devices take about 30 ms of CPU per Newton iteration, with about five iterations a time point, so the pattern benches allow 60 minutes.
 
 ### Wire loads
 
