@@ -4,11 +4,13 @@ CONFIG := signoff/sram64x4.toml
 SIGNOFF := signoff
 PYTHON ?= python3
 
-ARRAY := netlist/sram_array.sp
+ARRAY := netlist/sram_array.sp netlist/sram_array_wires.sp
+LAYOUT := build/layout/sram_array.gds
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 COSIM := build/cosim/sequencer.vvp
 COSIM_SOURCES := rtl/sram_sequencer.sv bench/cosim/sequencer_cosim.sv
 
-.PHONY: all pattern build benches launch lock test unit signoff sim clean
+.PHONY: all pattern build layout benches launch lock test unit signoff sim clean
 
 # Default: the typical functional pattern on the whole macro
 all: pattern
@@ -16,10 +18,16 @@ all: pattern
 pattern: build
 	$(SIGNOFF) sim $(CONFIG) pattern_fast --corner tt
 
-build: $(ARRAY) $(COSIM)
+build: $(ARRAY) $(COSIM) $(LAYOUT)
 
-$(ARRAY): scripts/gen_array.py
-	$(PYTHON) scripts/gen_array.py $@
+$(ARRAY) &: scripts/gen_array.py
+	$(PYTHON) scripts/gen_array.py netlist
+
+# Bit cell, replica cells and array, drawn by Magic from the kit's device generators
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/sram_array.tcl
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/sram_array.tcl
 
 # Retype the whole-macro decks after a change to their generator
 benches:
@@ -44,6 +52,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	$(SIGNOFF) run signoff/sram_array.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # One bench at one corner while working: make sim BENCH=snm CORNER=tt

@@ -32,6 +32,7 @@ alter @gq[gain] = 0
 alter @gqb[gain] = 1
 dc VS 0 1 0.0025
 wrdata snm_force_qb.txt v(xc.q) v(xc.qb)
+shell sh $ROOT/bench/cpu_seconds.sh
 .endc
 
 .end

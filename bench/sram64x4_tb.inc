@@ -3,7 +3,7 @@
 * pins a real load and the blocks a real edge. VDDS feeds these buffers, so
 * the core's supplies carry no sequencer current.
 
-.subckt sram64x4_tb CLK RST_N EN WE MODE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VDDA VDDS VSS params: vsup=1.2
+.subckt sram64x4_seq CLK RST_N EN WE MODE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE GO RA0 RA1 RA2 RA3 COL0 COL1 COL2 COL3 DIN0 DIN1 DIN2 DIN3 WRITE MODE_LOW VDDS VSS params: vsup=1.2
 
 * pin buffers
 Xin_clk CLK_B CLK VDDS VSS sg13g2_buf_1
@@ -35,7 +35,7 @@ Aseq [clk_d rst_n_d en_d we_d mode_d a5_d a4_d a3_d a2_d a1_d a0_d d3_d d2_d d1_
 Aout [go_d ra3_d ra2_d ra1_d ra0_d col3_d col2_d col1_d col0_d din3_d din2_d din1_d din0_d write_d mode_low_d]
 + [GO_DAC RA3_DAC RA2_DAC RA1_DAC RA0_DAC COL3_DAC COL2_DAC COL1_DAC COL0_DAC DIN3_DAC DIN2_DAC DIN1_DAC DIN0_DAC WRITE_DAC MODE_LOW_DAC] seq_out
 
-* control buffers into the core
+* control buffers
 Xout_go GO GO_DAC VDDS VSS sg13g2_buf_1
 Xout_ra3 RA3 RA3_DAC VDDS VSS sg13g2_buf_1
 Xout_ra2 RA2 RA2_DAC VDDS VSS sg13g2_buf_1
@@ -52,7 +52,32 @@ Xout_din0 DIN0 DIN0_DAC VDDS VSS sg13g2_buf_1
 Xout_write WRITE WRITE_DAC VDDS VSS sg13g2_buf_1
 Xout_mode_low MODE_LOW MODE_LOW_DAC VDDS VSS sg13g2_buf_1
 
-* core
-Xcore GO RA0 RA1 RA2 RA3 COL0 COL1 COL2 COL3 DIN0 DIN1 DIN2 DIN3 WRITE MODE_LOW DONE Q0 Q1 Q2 Q3 VDD VDDA VSS sram_core
+.ends sram64x4_seq
 
+
+.subckt sram64x4_tb CLK RST_N EN WE MODE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VDDA VDDS VSS params: vsup=1.2
+Xseq CLK RST_N EN WE MODE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE GO RA0 RA1 RA2 RA3 COL0 COL1 COL2 COL3 DIN0 DIN1 DIN2 DIN3 WRITE MODE_LOW VDDS VSS sram64x4_seq vsup={vsup}
+Xcore GO RA0 RA1 RA2 RA3 COL0 COL1 COL2 COL3 DIN0 DIN1 DIN2 DIN3 WRITE MODE_LOW DONE Q0 Q1 Q2 Q3 VDD VDDA VSS sram_core
 .ends sram64x4_tb
+
+
+* The same with RA, COL, DIN and WRITE arriving late at the core
+* A kit delay gate after each of their buffers stands for the routed
+* sequencer's skew behind GO; the bench prints the skew it measures.
+.subckt sram64x4_tb_skew CLK RST_N EN WE MODE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VDDA VDDS VSS params: vsup=1.2
+Xseq CLK RST_N EN WE MODE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE GO RA0_EARLY RA1_EARLY RA2_EARLY RA3_EARLY COL0_EARLY COL1_EARLY COL2_EARLY COL3_EARLY DIN0_EARLY DIN1_EARLY DIN2_EARLY DIN3_EARLY WRITE_EARLY MODE_LOW VDDS VSS sram64x4_seq vsup={vsup}
+Xlate_ra0 RA0 RA0_EARLY VDDS VSS sg13g2_dlygate4sd3_1
+Xlate_ra1 RA1 RA1_EARLY VDDS VSS sg13g2_dlygate4sd3_1
+Xlate_ra2 RA2 RA2_EARLY VDDS VSS sg13g2_dlygate4sd3_1
+Xlate_ra3 RA3 RA3_EARLY VDDS VSS sg13g2_dlygate4sd3_1
+Xlate_col0 COL0 COL0_EARLY VDDS VSS sg13g2_dlygate4sd3_1
+Xlate_col1 COL1 COL1_EARLY VDDS VSS sg13g2_dlygate4sd3_1
+Xlate_col2 COL2 COL2_EARLY VDDS VSS sg13g2_dlygate4sd3_1
+Xlate_col3 COL3 COL3_EARLY VDDS VSS sg13g2_dlygate4sd3_1
+Xlate_din0 DIN0 DIN0_EARLY VDDS VSS sg13g2_dlygate4sd3_1
+Xlate_din1 DIN1 DIN1_EARLY VDDS VSS sg13g2_dlygate4sd3_1
+Xlate_din2 DIN2 DIN2_EARLY VDDS VSS sg13g2_dlygate4sd3_1
+Xlate_din3 DIN3 DIN3_EARLY VDDS VSS sg13g2_dlygate4sd3_1
+Xlate_write WRITE WRITE_EARLY VDDS VSS sg13g2_dlygate4sd3_1
+Xcore GO RA0 RA1 RA2 RA3 COL0 COL1 COL2 COL3 DIN0 DIN1 DIN2 DIN3 WRITE MODE_LOW DONE Q0 Q1 Q2 Q3 VDD VDDA VSS sram_core
+.ends sram64x4_tb_skew

@@ -92,9 +92,52 @@ Second review
      - An asynchronous reset in the middle of a write cleared the address with GO, so another row's WL could pulse while WLA was still high, and the precharge could return while WLA was high.
      - High
      - The sequencer drops GO at once but clears RA, COL, DIN, WRITE and MODE_LOW only at the second CLK edge of the reset. The replica timer holds PRE_N high for two slow stages after GO falls, so WLA and WLB are low before the precharge returns.
-     - A transistor run with a reset during a write is not built yet and is listed in signoff/pending.
+     - reset_write at tt: RST_N falls so that GO drops at the core while the word line is high, and the bench checks that no unaddressed cell changes, that the word is old or new whole and that the read after the reset returns it (row reset_during_write).
    * - S4
      - Substrate ties only along the array edges leave the middle of a 60 um array about 30 um from a tie, beyond the 20 um latch-up rule.
      - Medium
      - Not built yet. The layout is to place tie strips inside the array at a spacing that keeps every N+ area within 20 um, the replica column included, and the project's rule script is to fail on a violation.
      - Listed in signoff/pending (sram_array_layout).
+
+Review of the whole macro at typical
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R11
+     - DONE fell with GO while the timer's SAE and precharge chains were still resetting, so an edge just after DONE fell got DONE back within four gates. An edge while GO was high reloaded the controls under the running access.
+     - High
+     - DONE is PCH_D with the replica detector and RWL at rest, and PCH_D is the last chain to reset, so DONE stays high until the timer is at rest. The sequencer takes an edge only while GO and DONE are both low and ignores a busy edge whole (doc/notes/done_before_rest.rst).
+     - pattern and access benches at every corner in CI. The minimum clock period and CLK low time are not characterised yet and are listed in signoff/pending (minimum_cycle), because they are to be found on the extracted array.
+   * - R12
+     - With WRITE 0.1 to 0.15 ns behind GO the read path opened and the write was lost. RA 0.2 ns late pulsed the old row's word line.
+     - Medium
+     - go_delay holds the rise of GO at the core by two long-channel stages and an AND gate, so RA, COL, DIN and WRITE settle first. The fall is not delayed, so a reset or DONE ends the access at once.
+     - skew at ss_cold, with RA, COL, DIN and WRITE behind GO through kit delay gates (rows control_skew and control_skew_applied). The flow's own skew figure comes with the sequencer's flow and is listed in signoff/pending.
+   * - R13
+     - The launch delay is one constant a range, taken at the slow corner.
+     - Medium
+     - Not built yet. The d_cosim wrapper still adds the slow-corner launch at every corner, which makes the typical and fast access figures pessimistic.
+     - Listed in signoff/pending (launch_per_corner).
+   * - R14
+     - Read energy has 10% margin on estimated wiring.
+     - Medium
+     - Not built yet: the array is not drawn, so no extracted wiring exists.
+     - Listed in signoff/pending (sram_array_layout).
+   * - R15
+     - Simulation cost left no room for the rest of the specification.
+     - High
+     - The whole-macro decks integrate with the trapezoidal rule (doc/notes/trapezoidal_integration.rst). Every bench prints cpu_s. The access, energy, reset and skew runs hold only their accesses after the two reset edges and the two edges of the reset pipe.
+     - cpu_s of every bench and the CI wall time in the README.
+   * - R16
+     - Access was timed from the start of the CLK source's ramp.
+     - Low
+     - The access and pattern benches time each read from CLK at the macro pin crossing half the supply.
+     - access and pattern benches, and the measurement tests in tests/test_benches.py.

@@ -102,11 +102,14 @@ XPPB PRE_N PRE_IB VDD VDD sg13_lv_pmos w=2.40u l=0.13u
 XNPB PRE_N PRE_IB VSS VSS sg13_lv_nmos w=1.20u l=0.13u
 
 * DONE once the replica is restored, after a margin for the slowest RBL
+* DONE does not wait for GO to fall: PCH_D is the last chain to reset after
+* GO falls, so DONE stays high until the timer is back at rest and the
+* sequencer sees it busy until then.
 XD1 PCH D1 VDD VSS rt_slow
 XD2 D1 PCH_D VDD VSS rt_slow
 XDI DET DET_N VDD VSS rt_inv
 XRI RWL RWL_N VDD VSS rt_inv
-XDA1 GO PCH_D DA VDD VSS rt_nand2
+XDA1 PCH_D DA VDD VSS rt_inv
 XDA2 DET_N RWL_N DB VDD VSS rt_nand2
 XDN DA DB DONE_I VDD VSS rt_nor2
 XDO DONE_I DONE_B VDD VSS rt_inv

@@ -21,6 +21,7 @@ module sram_sequencer (
     logic [1:0] reset_pipe;
     logic       hold_clear_n;
     logic       go_clear_n;
+    logic       ready;
     logic       start;
 
     // Delay the clear of address and data
@@ -33,8 +34,11 @@ module sram_sequencer (
 
     assign hold_clear_n = reset_pipe[1];
 
-    // Accept an access
-    assign start = EN & RST_N & hold_clear_n;
+    // Accept an access only while ready
+    // An edge that comes while GO or DONE is high is ignored whole, so no
+    // register reloads under a running access and DONE never ends the next one.
+    assign ready = ~GO & ~DONE;
+    assign start = EN & RST_N & hold_clear_n & ready;
 
     // Register address, data and mode
     always_ff @(posedge CLK or negedge hold_clear_n) begin
@@ -55,8 +59,7 @@ module sram_sequencer (
 
     // Raise GO, drop it on DONE
     // DONE is the replica timer's asynchronous end of access. It clears GO
-    // directly and falls again once GO is low. A CLK edge while DONE is still
-    // high is lost, which the minimum clock period rules out.
+    // directly and falls only once the timer is back at rest.
     assign go_clear_n = RST_N & ~DONE;
 
     always_ff @(posedge CLK or negedge go_clear_n) begin

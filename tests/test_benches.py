@@ -35,9 +35,10 @@ def test_committed_decks_are_current(tmp_path):
     gen_benches.main()
     for made in tmp_path.glob("*.sp"):
         assert made.read_text() == (ROOT / "bench" / made.name).read_text(), made.name
-    gen_array.main.__globals__["sys"].argv = ["gen_array.py", str(tmp_path / "sram_array.sp")]
+    gen_array.main.__globals__["sys"].argv = ["gen_array.py", str(tmp_path)]
     gen_array.main()
-    assert (tmp_path / "sram_array.sp").read_text() == (ROOT / "netlist/sram_array.sp").read_text()
+    for name in ("sram_array.sp", "sram_array_wires.sp"):
+        assert (tmp_path / name).read_text() == (ROOT / "netlist" / name).read_text(), name
 
 
 def test_array_holds_every_cell_once():
@@ -92,7 +93,8 @@ def measurement_deck(edges, levels):
     points = ["0 0"]
     for rise, delay in zip((10.0, 30.0), edges):
         points.append(f"{rise + delay:.3f}n 0 {rise + delay + 0.02:.3f}n 1.2 {rise + 9:.3f}n 1.2 {rise + 9.02:.3f}n 0")
-    lines = ["* measurement test", f"VQ q 0 PWL({' '.join(points)})", "R1 q 0 1k", ".tran 10p 40n", ".control", "run",
+    clock = "0 0 10n 0 10.02n 1.2 20n 1.2 20.02n 0 30n 0 30.02n 1.2"
+    lines = ["* measurement test", f"VQ q 0 PWL({' '.join(points)})", "R1 q 0 1k", f"VC clk 0 PWL({clock})", ".tran 10p 40n", ".control", "run",
              "let half = 0.6", "let failures = 0", "let slowest = 0"]
     for rise, level in zip((10.0, 30.0), levels):
         lines += gen_benches.check_level("v(q)", rise + 8.5, level)
@@ -105,8 +107,8 @@ def measurement_deck(edges, levels):
 def test_access_time_takes_the_slower_read_in_either_order(tmp_path, edges):
     text = run_ngspice(tmp_path, measurement_deck(edges, (1, 1)))
     assert values(text, "failures") == [0]
-    # 50 % is reached 10 ps into each 20 ps edge
-    assert values(text, "t_access_ns") == [pytest.approx(3.01, abs=0.005)]
+    # Timed from the CLK pin's 50 % point, 10 ps into its 20 ps edge, as Q's
+    assert values(text, "t_access_ns") == [pytest.approx(3.00, abs=0.005)]
 
 
 def test_wrong_levels_are_counted(tmp_path):
@@ -123,3 +125,38 @@ def test_cpu_seconds_inside_ngspice(tmp_path):
 def test_cpu_seconds_outside_ngspice_fails():
     done = subprocess.run(["sh", str(ROOT / "bench/cpu_seconds.sh")], capture_output=True, text=True)
     assert done.returncode != 0 and "Error" in done.stdout and "cpu_s =" not in done.stdout
+
+
+def static_deck(levels, body):
+    """Nodes n0, n1, ... at the given 0/1 levels of 1.2 V, and body in the control block."""
+    sources = [f"V{index} n{index} 0 {1.2 * level}" for index, level in enumerate(levels)]
+    return "\n".join(["* static levels", *sources, ".tran 1n 10n", ".control", "run", "let half = 0.6",
+                      "let failures = 0", *body, 'echo "failures = $&failures"', ".endc", ".end"]) + "\n"
+
+
+@pytest.mark.parametrize("levels, failures", [((1, 0, 1, 1), 0), ((0, 0, 0, 0), 0), ((1, 0, 0, 0), 1), ((0, 1, 1, 1), 1)])
+def test_word_must_be_old_or_new_whole(tmp_path, levels, failures):
+    nodes = [f"v(n{bit})" for bit in range(4)]
+    text = run_ngspice(tmp_path, static_deck(levels, gen_benches.whole_word(nodes, 5.0, 0b0000, 0b1101)))
+    assert values(text, "failures") == [failures]
+
+
+@pytest.mark.parametrize("levels, failures", [((1, 1), 0), ((0, 0), 0), ((1, 0), 1), ((0, 1), 1)])
+def test_read_must_follow_the_cell(tmp_path, levels, failures):
+    text = run_ngspice(tmp_path, static_deck(levels, gen_benches.follows("v(n0)", 5.0, "v(n1)", 6.0)))
+    assert values(text, "failures") == [failures]
+
+
+@pytest.mark.parametrize("delays", [(0.45, 0.2), (0.2, 0.45)])
+def test_skew_takes_the_smaller_delay_in_either_order(tmp_path, delays):
+    # GO rises at 10 and 20 ns; the late controls follow by the given delays, one rising, one falling
+    go = "0 0 10n 0 10.02n 1.2 15n 1.2 15.02n 0 20n 0 20.02n 1.2"
+    first = 10 + delays[0]
+    second = 20 + delays[1]
+    late_rise = f"0 0 {first:.3f}n 0 {first + 0.02:.3f}n 1.2"
+    late_fall = f"0 1.2 {second:.3f}n 1.2 {second + 0.02:.3f}n 0"
+    lines = ["* skew", f"VG go 0 PWL({go})", f"VW wr 0 PWL({late_rise})", f"VR ra 0 PWL({late_fall})", ".tran 10p 30n",
+             ".control", "run", "let half = 0.6",
+             *gen_benches.smallest_skew([("v(go)", "v(wr)", "rise", 9.0), ("v(go)", "v(ra)", "fall", 19.0)]), ".endc", ".end"]
+    text = run_ngspice(tmp_path, "\n".join(lines) + "\n")
+    assert values(text, "skew_ns") == [pytest.approx(0.2, abs=0.002)]

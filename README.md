@@ -86,9 +86,13 @@ make test     # unit tests and the whole sign-off, as CI runs them
 
 ## Timing
 
-The benches run the fast range with an 8 ns clock and the low-voltage range with a 24 ns clock, and every pattern passed at those periods. The minimum clock period and the minimum CLK low time of each range are not characterised yet. An access ends when the replica timer raises DONE after the precharge, and the sequencer then drops GO. A CLK edge that comes while DONE is still high is lost, and between two writes GO must stay low for about 1.3 ns at 0.85 V so that the write driver clears (a block test of the write driver at ss, 0.85 V and 0 C).
+Each access runs from one rising CLK edge to DONE. The sequencer raises GO, the replica timer raises DONE once the precharge has restored the bitlines, and the sequencer then drops GO. DONE stays high until every chain of the timer is back at rest. The macro is ready for the next access when GO and DONE are both low, and a rising CLK edge that comes while it is busy is ignored whole: no input is sampled and no register changes.
 
-Q changes only while SAE is high in a read and holds its value through writes and idle cycles.
+The benches run the fast range with a 10 ns clock and the low-voltage range with a 30 ns clock. The minimum clock period and the minimum CLK low time of each range are not characterised yet. They are to be measured on the extracted array and are listed in signoff/pending. At 8 ns, a write followed by a read at ss_cold, 1.08 V and 85 C lost the read, because its edge came while DONE was still high (access_fast, signoff sim on the schematic).
+
+Read access is timed from CLK at the macro pin crossing half the supply to the last Q bit crossing half the supply. Q changes only while SAE is high in a read and holds its value through writes and idle cycles.
+
+GO enters the core through a rise delay (go_delay), so RA, COL, DIN and WRITE may arrive up to about 0.5 ns after GO at ss, 1.08 V and 0 C (the skew bench). A reset or DONE ends an access without that delay.
 
 The write margin (wm) is VDD minus the WLA level at which the cell flips during a slow ramp. A cell that does not flip is scored as minus the side of its surviving lobe in write bias, so the figure is zero or below and still varies with mismatch.
 
@@ -125,9 +129,9 @@ Hold RST_N low for at least two rising CLK edges. The first access is accepted a
 
 | Folder | Contents |
 |---|---|
-| netlist/ | One hand-written SPICE subcircuit a block (bitcell, read_column, replica_timer, row_decoder, write_driver), sram_core.sp that wires them, and sram_array.sp, typed out by scripts/gen_array.py |
+| netlist/ | One hand-written SPICE subcircuit a block (bitcell, go_delay, read_column, replica_timer, row_decoder, write_driver), sram_core.sp that wires them, and sram_array.sp, typed out by scripts/gen_array.py |
 | rtl/ | sram_sequencer.sv |
-| bench/ | ngspice benches, the d_cosim wrapper of the sequencer (bench/cosim) and the whole-macro top with its port buffers (sram64x4_tb.inc) |
+| bench/ | ngspice benches, the d_cosim wrapper of the sequencer (bench/cosim) and the whole-macro tops with their port buffers (sram64x4_tb.inc, with a skewed variant for the skew bench) |
 | scripts/ | Generators of the array and of the whole-macro benches, and the launch-delay measurement |
 | signoff/ | The configuration, the copy of the locked limits and the pending list |
 | tests/ | Unit tests of the measurement scripts and generators, and the planted faults |
