@@ -158,25 +158,34 @@ def pattern_plan(period_ns, mode):
     return stimulus, reads, memory
 
 
+def checked_run(stimulus, setting, probes):
+    """Checkerboard preload, the transient, and the start of a control block that saves Q, probes and every cell."""
+    supply = setting["supply"]
+    lines = ["", "* checkerboard preload"]
+    lines += cell_ic(checkerboard(), supply)
+    lines += [
+        "",
+        f".tran 10p {stimulus.stop_ns:.3f}n 0 {setting['tmax_ps']}p",
+        "",
+        ".control",
+        "save " + " ".join(f"v(q{bit})" for bit in range(4)) + " v(vdd) " + " ".join(probes) + " "
+        + " ".join(f"v({CELL.format(row=row, column=column)}.q)" for row in range(ROWS) for column in range(COLUMNS)),
+        "run",
+        "meas tran supply find v(vdd) at=1n",
+        "let half = supply / 2",
+        "let failures = 0",
+    ]
+    return lines
+
+
 def pattern(range_name):
     setting = RANGES[range_name]
     supply = setting["supply"]
     stimulus, reads, memory = pattern_plan(setting["period_ns"], setting["mode"])
 
     lines = header(f"sram64x4 functional pattern, {range_name} range", stimulus, supply)
-    lines += ["", "* checkerboard preload"]
-    lines += cell_ic({key: preload(*key) for key in memory}, supply)
+    lines += checked_run(stimulus, setting, ["v(clk)"])
     lines += [
-        "",
-        f".tran 10p {stimulus.stop_ns:.3f}n 0 {setting['tmax_ps']}p",
-        "",
-        ".control",
-        "save " + " ".join(f"v(q{bit})" for bit in range(4)) + " v(vdd) v(clk) "
-        + " ".join(f"v({CELL.format(row=row, column=column)}.q)" for row in range(ROWS) for column in range(COLUMNS)),
-        "run",
-        "meas tran supply find v(vdd) at=1n",
-        "let half = supply / 2",
-        "let failures = 0",
         "let slowest = 0",
         "",
         "* preload errors before the first access",
@@ -454,19 +463,8 @@ def reset_write():
     end = stimulus.stop_ns - 0.01
 
     lines = header("sram64x4 reset during a write", stimulus, supply, reset=(fall, rise))
-    lines += ["", "* checkerboard preload"]
-    lines += cell_ic(memory, supply)
+    lines += checked_run(stimulus, setting, [f"v(xmacro.go) v({core(f'wl{row}')})"])
     lines += [
-        "",
-        f".tran 10p {stimulus.stop_ns:.3f}n 0 {setting['tmax_ps']}p",
-        "",
-        ".control",
-        "save " + " ".join(f"v(q{bit})" for bit in range(4)) + " v(vdd) v(xmacro.go) v(" + core(f"wl{row}") + ") "
-        + " ".join(f"v({CELL.format(row=r, column=c)}.q)" for r in range(ROWS) for c in range(COLUMNS)),
-        "run",
-        "meas tran supply find v(vdd) at=1n",
-        "let half = supply / 2",
-        "let failures = 0",
         "",
         "* the reset must drop GO at the core while the word line is high",
         f"meas tran go_fall when v(xmacro.go)=half fall=1 from={stimulus.clock_rise(0):.3f}n",
@@ -504,19 +502,8 @@ def skew():
     end = stimulus.stop_ns - 0.01
 
     lines = header("sram64x4 control skew", stimulus, supply, top="sram64x4_tb_skew")
-    lines += ["", "* checkerboard preload"]
-    lines += cell_ic(checkerboard(), supply)
+    lines += checked_run(stimulus, setting, ["v(xmacro.go) v(xmacro.write) v(xmacro.ra0)"])
     lines += [
-        "",
-        f".tran 10p {stimulus.stop_ns:.3f}n 0 {setting['tmax_ps']}p",
-        "",
-        ".control",
-        "save " + " ".join(f"v(q{bit})" for bit in range(4)) + " v(vdd) v(xmacro.go) v(xmacro.write) v(xmacro.ra0) "
-        + " ".join(f"v({CELL.format(row=r, column=c)}.q)" for r in range(ROWS) for c in range(COLUMNS)),
-        "run",
-        "meas tran supply find v(vdd) at=1n",
-        "let half = supply / 2",
-        "let failures = 0",
         "",
         "* skew at the core: WRITE in the write, RA in the read of row 0",
     ]

@@ -71,6 +71,21 @@ The whole CI run took 4,095 s (68 minutes) on 8 cores, and a second one on commi
 
 The schematic carries estimated wire capacitance at 0.2 fF/um, from a planned cell pitch of 3.4 um by 2.0 um: 11.6 fF on each WL and VVSS (58 um across 17 columns), 6.4 fF on each WLA, WLB, RBL, RWL and RBL_REP (32 um over 16 rows), and 11.6 fF on PRE_N, SAE and each COL line in the periphery.
 
+## Layout
+
+The bit-cell array and its replica column are drawn by one Magic script, layout/sram_array.tcl, from the kit's sg13_lv device generators (`make layout` writes build/layout/). Each cell has an nmos row and a pmos row, with every nmos and pmos pair in a column on one gate. WL and VVSS run across on Metal3, and WLA, WLB and RBL run down on Metal2. VSS and VDDA are Metal1 rails on the cell edges, shared by mirrored rows, and every row carries its own substrate tie strip under VSS and well tie strip under VDDA. The replica column sits on the right and keeps the real cell's devices, RBL and neighbours. Its RWL line takes the WLA track, and the row lines pass over it without contact.
+
+| Figure | Value | Source |
+|---|---|---|
+| Cell pitch | 7.65 um x 3.45 um | layout/sram_array.tcl |
+| Array area (256 cells and 16 replica cells) | 7,270 um2, 28.4 um2 a bit | signoff run of signoff/sram_array.toml, extracted |
+| Array wiring capacitance | 2,626 fF | the same run, capacitance-only extraction |
+| Hold current of the array alone, ff, 85 C, 0.95 V, RBLs precharged | 276 nA (limit of the array row: 500 nA) | the same run, extracted |
+
+signoff/sram_array.toml of kind analog gives the array's own verdict: zero DRC errors in the kit's KLayout deck, an LVS match of the bit cell, the replica cell and the array, and the hold-current row at tt, ss_cold and ff_hot. A planted fault that leaves out the via from MR1's drain to RBL must fail its LVS, and does.
+
+The cell is larger than the 3.4 um by 2.0 um that the schematic's wire estimates assume, so the drawn lines carry more capacitance than the estimates (19.4 fF against 11.6 fF on WL0 and 11.0 fF against 6.4 fF on RBL0). The whole-macro rows still run on the schematic array with the estimated wires, which is listed in signoff/pending.
+
 ## Getting started
 
 You need the machine's EDA tools (ngspice 45, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`) and the sign-off command `signoff`, which is part of this machine and not of this repository.
