@@ -86,7 +86,7 @@ Second review
    * - S2
      - The rows on the extracted array run on the schematic array, because nothing puts the extraction into sram_core.
      - High
-     - Not built yet: the array is not drawn. Every figure of those rows is reported as a schematic figure until then.
+     - The array is drawn and passes DRC, LVS and its own hold-current row in signoff/sram_array.toml, but the whole macro still simulates the schematic array with estimated wires. Every figure of those rows is reported as a schematic figure until then.
      - Listed in signoff/pending (sram_array_layout).
    * - S3
      - An asynchronous reset in the middle of a write cleared the address with GO, so another row's WL could pulse while WLA was still high, and the precharge could return while WLA was high.

@@ -31,7 +31,7 @@ Reads go through a decoupled two-transistor buffer onto a single-ended read bitl
 
 ## Results
 
-Every figure below comes from one `signoff run` of the whole configuration in CI on commit 1b757a4, on the schematic netlists with estimated wire capacitance. The array is not drawn yet, so no figure comes from an extracted layout, although the specification asks for the extracted array in the access, standby and energy rows. The worst value over the corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and temperatures that each row names is shown.
+Every figure below comes from one `.ci/run` on a clean clone of commit 1cf89fa (`signoff run` of both configurations, whole). The whole-macro rows ran on the schematic netlists with estimated wire capacitance. The array is drawn and checked on its own (see Layout), but it is not yet in the whole macro, so the access, standby and energy rows are still schematic figures, although the specification asks for the extracted array there. The worst value over the corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and temperatures that each row names is shown.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
@@ -39,33 +39,47 @@ Every figure below comes from one `signoff run` of the whole configuration in CI
 | Functional pattern, fast range, every corner | 0 failures | 0 | all five corners | met, schematic |
 | Functional pattern, low-voltage range, every corner | 0 failures | 0 | all five corners | met, schematic |
 | Functional pattern at 0.80 V, ss_cold (stretch) | 0 failures | 0 | ss_cold | met, schematic |
-| Read access, fast range | at most 4 ns | 3.20 ns | ss_cold, 85 C | met, schematic (the extracted array is still to come) |
-| Read access, fast range (stretch) | at most 2.5 ns | 3.20 ns | ss_cold, 85 C | missed, schematic (stretch, gates nothing) |
-| Read access, low-voltage range | at most 20 ns | 8.02 ns | ss_cold, 0 C | met, schematic (the extracted array is still to come) |
+| Read access, fast range | at most 4 ns | 3.62 ns | ss_cold, 85 C | met, schematic (the extracted array is still to come) |
+| Read access, fast range (stretch) | at most 2.5 ns | 3.62 ns | ss_cold, 85 C | missed, schematic (stretch, gates nothing) |
+| Read access, low-voltage range | at most 20 ns | 8.73 ns | ss_cold, 0 C | met, schematic (the extracted array is still to come) |
 | Hold SNM at 0.85 V, mean minus 3 sigma of 40 samples | at least 50 mV | 296 mV | ff_hot, 85 C | met, schematic |
 | Write margin at 0.85 V, mean minus 3 sigma of 40 samples | at least 100 mV | 338 mV | sf_cold, 0 C | met, schematic |
-| Half-select flips at 0.85 V, 40 samples | 0 | 0 | every corner | met, schematic |
+| Half-select flips at 0.85 V, 40 samples | 0 | 0 | every corner | met, schematic (200 runs) |
 | Array standby current, ff, 85 C, 0.95 V | at most 500 nA | 306 nA | ff_hot | met, schematic (the extracted array is still to come) |
-| Read energy, tt, 1.2 V, 27 C | at most 2.5 pJ | 2.26 pJ | tt | met, schematic (the extracted array is still to come) |
+| Read energy, tt, 1.2 V, 27 C | at most 2.5 pJ | 2.34 pJ | tt | met, schematic (the extracted array is still to come) |
 | Model read access against the extracted macro | at most 15 % | not built | | open |
 | Sequencer bench, reset test, routed slack and route | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | | open |
 
-The project adds four rows of its own, on the same runs of the access benches: replica_ratio (the word line to STOP, over the word line to the slowest discharging column's sense output) is at least 1.99 in the fast range and 2.24 in the low range, and write_ratio (the word-line pulse over the time the slowest written cell takes to flip) is at least 6.9 and 8.5. All four must be at least 1.2, and none includes mismatch yet.
+The project adds rows of its own on the same runs:
 
-At the tt corner the read access is 2.19 ns at 0 C and 2.30 ns at 85 C in the fast range, and 5.33 ns and 5.32 ns in the low range (access_fast and access_low, same CI run). The pattern runs at tt and 27 C gave 2.22 ns and 5.32 ns as their slowest reads. The standby bench also prints the current of the whole macro, VDD and VDDA together: 1323 nA at ff_hot and 0.95 V, of which the decoder and write driver take most from VDD. Checked once by hand at tt, 1.2 V and 27 C, tightening reltol from 1e-3 to 1e-4 moved t_access_ns of access_fast from 2.222 ns to 2.210 ns and doubled the CPU time.
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| replica_ratio, word line to STOP over word line to the slowest discharging sense output, nominal devices (access benches) | at least 1.2 | 1.99 fast (ss_cold, 0 C), 2.24 low (ss_cold, 0 C) | met, schematic |
+| write_ratio, word-line pulse over the slowest written cell's flip (access benches) | at least 1.2 | 6.86 fast (sf_cold, 0 C), 8.48 low (ss_cold, 0 C) | met, schematic |
+| reset_write at tt: unaddressed cells kept, word old or new whole, read after the reset correct | 0 failures | 0 | met, schematic |
+| skew at ss_cold: RA, COL, DIN and WRITE behind GO, a write and two reads, every cell checked | 0 failures, skew at least 0.3 ns | 0 failures at a skew of 0.50 ns | met, schematic |
+| Hold current of the drawn array alone, extracted, at tt, ss_cold and ff_hot (signoff/sram_array.toml) | at most 500 nA | 276 nA (ff_hot, 0.95 V) | met, extracted |
+
+Mismatch is not yet in replica_ratio and write_ratio. A draft column-plus-replica bench (bench/replica_margin.sp) gave every ratio at least 1.2 at mean minus 3 sigma in 5-sample signoff sim runs at all five corners, the lowest being 1.30 for the low range at ss_cold. It is not in the configuration yet (signoff/pending).
+
+At the tt corner the read access is 2.43 ns at 0 C and 2.59 ns at 85 C in the fast range, and 5.80 ns and 5.85 ns in the low range (access_fast and access_low, same CI run). The pattern runs at tt and 27 C gave 2.48 ns and 5.80 ns as their slowest reads. The access grew by about 0.3 ns at tt and 0.4 ns at ss_cold from the previous release, because GO now waits in go_delay for the other controls. These figures still include the slow-corner launch at every corner (signoff/pending). The standby bench also prints the current of the whole macro, VDD and VDDA together: 1,337 nA at ff_hot and 0.95 V.
 
 ### Simulation cost
 
+The whole-macro decks integrate with the trapezoidal rule, which moved no figure by more than 0.55% against gear except write_ratio, which moved by 1.1% (doc/notes/trapezoidal_integration.rst). CPU times below are from the same CI run, with eight runs sharing the eight cores.
+
 | Bench | Runs in CI | CPU time of one run |
 |---|---|---|
-| pattern_fast | 5 | 30 to 32 min (tt 31.1, ss_cold 31.2) |
-| pattern_low | 6 | 32 to 33 min (tt 33.1, ss_cold 33.0) |
-| access_fast, access_low | 20 | 4.0 to 5.1 min |
-| energy, standby | 2 | 2.7 and 2.2 min |
-| halfselect | 200 | 14 to 27 s |
-| snm, wm | 800 | 0.3 and 0.45 s (from a signoff sim run; these benches print no CPU time) |
+| pattern_fast | 5 | 1,543 to 1,619 s (tt 1,588 s) |
+| pattern_low | 6 | 1,594 to 1,754 s (tt 1,754 s; ss_cold at 0.80 V 1,594 s) |
+| access_fast, access_low | 20 | 228 to 291 s |
+| energy, standby | 2 | 155 and 139 s |
+| reset_write, skew | 2 | 226 and 265 s |
+| halfselect | 200 | 15 to 32 s |
+| snm, wm | 800 | 0.25 to 0.53 s and 0.37 to 0.86 s |
+| array_hold (signoff/sram_array.toml) | 3 | 11 to 12 s |
 
-The whole CI run took 4,095 s (68 minutes) on 8 cores, and a second one on commit 6520a0b, with the same netlists and benches and the same figures, took 3,578 s (60 minutes). Both are over the specification's 30-minute aim, which whole-macro runs of this size cannot meet. The cost is in the time points: the 4,000 devices take about 30 ms of CPU per Newton iteration, with about five iterations a time point, so the pattern benches allow 60 minutes.
+The whole `.ci/run` took 3,905 s (65 minutes) on 8 cores, within the 90 minutes that CI allows itself but over the specification's 30-minute aim and the 45 minutes aimed at. The pattern benches are the costliest: each holds the specification's 32 accesses on about 4,200 devices, and their cost goes with the number of accesses, not with the clock period.
 
 ### Wire loads
 
