@@ -11,7 +11,8 @@ RANGES = {
     "fast": {"supply": "vdd", "mode": 0, "period_ns": 10.0, "tmax_ps": 300},
     "low": {"supply": "vdd_low", "mode": 1, "period_ns": 30.0, "tmax_ps": 300},
 }
-# Trapezoidal integration moved no figure by 1 % against gear (doc/notes/trapezoidal_integration.rst)
+# Trapezoidal integration moved access, energy and standby figures by under 1 % against gear, and write_ratio by 1.1 %
+# (doc/notes/trapezoidal_integration.rst)
 METHOD = "trap"
 # Two CLK edges in reset, two more before the sequencer accepts an access
 RESET_CYCLES = 2
@@ -190,10 +191,7 @@ def pattern(range_name):
         "",
         "* preload errors before the first access",
     ]
-    first = stimulus.clock_rise(0) - 0.1 * stimulus.period
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            lines += check_level(f"v({CELL.format(row=row, column=column)}.q)", first, preload(row, column))
+    lines += cell_checks(checkerboard(), stimulus.clock_rise(0) - 0.1 * stimulus.period)
     previous = None
     for index, expected in reads:
         rise = stimulus.clock_rise(index)
@@ -206,10 +204,7 @@ def pattern(range_name):
                 lines += access_time(f"v(q{bit})", rise, settled, value)
         previous = expected
     lines += ["", "* every cell at the end"]
-    end = stimulus.stop_ns - 0.01
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            lines += check_level(f"v({CELL.format(row=row, column=column)}.q)", end, memory[(row, column)])
+    lines += cell_checks(memory, stimulus.stop_ns - 0.01)
     lines += [
         "",
         "echo \"failures = $&failures\"",
@@ -263,7 +258,7 @@ def access(range_name):
 
     lines = header(f"sram64x4 read access, {range_name} range", stimulus, supply)
     lines += ["", "* checkerboard preload, output latches at 0"]
-    lines += cell_ic({(r, c): preload(r, c) for r in range(ROWS) for c in range(COLUMNS)}, supply)
+    lines += cell_ic(checkerboard(), supply)
     lines += [f".ic v({core(f'xread.xb{bit}.ln')})={{{supply}}}" for bit in range(4)]
     written = [CELL.format(row=row, column=column) for column in flipped]
     sensed = [core(f"xread.so{column}") for column in discharged]
@@ -332,7 +327,7 @@ def energy():
     stimulus = Stimulus(setting["period_ns"], setting["mode"])
     row = 15
     stimulus.access(False, row, 0)
-    values = {(r, c): preload(r, c) for r in range(ROWS) for c in range(COLUMNS)}
+    values = checkerboard()
     values |= {(row, c): 0 for c in range(COLUMNS)}
     rise = stimulus.clock_rise(0)
     lines = header("sram64x4 read energy", stimulus, supply)
@@ -366,7 +361,7 @@ def standby():
     stop = (FIRST_ACCESS + 2) * stimulus.period
     lines = header("sram64x4 standby current", stimulus, supply)
     lines += ["", "* checkerboard preload"]
-    lines += cell_ic({(r, c): preload(r, c) for r in range(ROWS) for c in range(COLUMNS)}, supply)
+    lines += cell_ic(checkerboard(), supply)
     lines += [
         "",
         f".tran 10p {stop:.3f}n 0 {setting['tmax_ps']}p",
