@@ -140,7 +140,7 @@ def cpu_line():
 def pattern_plan(period_ns, mode):
     """The pattern's accesses, its reads with their expected words, and the memory at the end."""
     stimulus = Stimulus(period_ns, mode)
-    memory = {(row, column): preload(row, column) for row in range(ROWS) for column in range(COLUMNS)}
+    memory = checkerboard()
 
     # Write both rows before reading either, then the inverse
     reads = []
