@@ -4,7 +4,7 @@ CONFIG := signoff/sram64x4.toml
 SIGNOFF := signoff
 PYTHON ?= python3
 
-ARRAY := netlist/sram_array.sp netlist/sram_array_wires.sp
+ARRAY := netlist/sram_array.sp
 LAYOUT := build/layout/sram_array.gds
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 COSIM := build/cosim/sequencer.vvp
@@ -20,7 +20,7 @@ pattern: build
 
 build: $(ARRAY) $(COSIM) $(LAYOUT)
 
-$(ARRAY) &: scripts/gen_array.py
+$(ARRAY): scripts/gen_array.py netlist/bitcell.sp
 	$(PYTHON) scripts/gen_array.py netlist
 
 # Bit cell, replica cells and array, drawn by Magic from the kit's device generators

@@ -11,8 +11,6 @@ Xdecoder RA0 RA1 RA2 RA3 GO_CORE WRITE STOP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 
 
 * array and replica column
 Xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VVSS0 VVSS1 VVSS2 VVSS3 VVSS4 VVSS5 VVSS6 VVSS7 VVSS8 VVSS9 VVSS10 VVSS11 VVSS12 VVSS13 VVSS14 VVSS15 WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15 WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 RWL RBL_REP VDDA VSS sram_array
-* estimated array wires, until the extracted array replaces the schematic
-Xwires WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VVSS0 VVSS1 VVSS2 VVSS3 VVSS4 VVSS5 VVSS6 VVSS7 VVSS8 VVSS9 VVSS10 VVSS11 VVSS12 VVSS13 VVSS14 VVSS15 WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15 WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 RWL RBL_REP VSS sram_array_wires
 
 * column side
 Xwrite COL0 COL1 COL2 COL3 DIN0 DIN1 DIN2 DIN3 WRITE GO_CORE RWL WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15 WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 VDD VSS write_driver
@@ -21,17 +19,21 @@ Xread RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 
 * timing
 Xtimer RBL_REP RWL GO_CORE WRITE MODE_LOW STOP SAE PRE_N DONE VDDA VDD VSS replica_timer
 
-* periphery wires, 0.2 fF/um
-* PRE_N, SAE and COL run along the column periphery, 58 um
-Cpre PRE_N VSS 11.6f
-Csae SAE VSS 11.6f
-Ccol0 COL0 VSS 11.6f
-Ccol1 COL1 VSS 11.6f
-Ccol2 COL2 VSS 11.6f
-Ccol3 COL3 VSS 11.6f
-* GO_CORE reaches the decoder, write driver and timer corner, 40 um
-Cgo GO_CORE VSS 8f
-* STOP runs from the timer to the decoder's enable, 20 um
-Cstop STOP VSS 4f
+* periphery wires, 0.2 fF/um, along the drawn array (130.9 x 55.6 um)
+* The decoder is on the left and the replica column on the right, so RWL,
+* STOP and GO_CORE each cross the array's width below it.
+* PRE_N, SAE and COL run along the column periphery, 131 um
+Cpre PRE_N VSS 26.2f
+Csae SAE VSS 26.2f
+Ccol0 COL0 VSS 26.2f
+Ccol1 COL1 VSS 26.2f
+Ccol2 COL2 VSS 26.2f
+Ccol3 COL3 VSS 26.2f
+* GO_CORE reaches the decoder, the write drivers and the timer, 131 um
+Cgo GO_CORE VSS 26.2f
+* RWL runs from the decoder to the replica column, 131 um
+Crwl RWL VSS 26.2f
+* STOP runs from the timer back to the decoder's enable, 131 um
+Cstop STOP VSS 26.2f
 
 .ends sram_core

@@ -129,7 +129,7 @@ def cell_ic(values, supply):
     cards = []
     for (row, column), value in sorted(values.items()):
         node = CELL.format(row=row, column=column)
-        cards.append(f".ic v({node}.q)={{{value}*{supply}}} v({node}.qb)={{{1 - value}*{supply}}}")
+        cards.append(f".ic v({node}_q)={{{value}*{supply}}} v({node}_qb)={{{1 - value}*{supply}}}")
     return cards
 
 
@@ -170,7 +170,7 @@ def checked_run(stimulus, setting, probes):
         "",
         ".control",
         "save " + " ".join(f"v(q{bit})" for bit in range(4)) + " v(vdd) " + " ".join(probes) + " "
-        + " ".join(f"v({CELL.format(row=row, column=column)}.q)" for row in range(ROWS) for column in range(COLUMNS)),
+        + " ".join(f"v({CELL.format(row=row, column=column)}_q)" for row in range(ROWS) for column in range(COLUMNS)),
         "run",
         "meas tran supply find v(vdd) at=1n",
         "let half = supply / 2",
@@ -268,7 +268,7 @@ def access(range_name):
         "",
         ".control",
         "save " + " ".join([f"v(q{bit})" for bit in range(4)] + ["v(vdd)", "v(clk)", f"v({core(f'wl{row}')})", f"v({core('stop')})"]
-                           + [f"v({node}.q) v({node}.qb)" for node in written] + [f"v({node})" for node in sensed]),
+                           + [f"v({node}_q) v({node}_qb)" for node in written] + [f"v({node})" for node in sensed]),
         "run",
         "meas tran supply find v(vdd) at=1n",
         "let half = supply / 2",
@@ -280,7 +280,7 @@ def access(range_name):
         "let needed = 0",
     ]
     for node in written:
-        lines += [f"meas tran flip when v({node}.q)=v({node}.qb) cross=1", running_max("needed", "(flip - wl_rise)")]
+        lines += [f"meas tran flip when v({node}_q)=v({node}_qb) cross=1", running_max("needed", "(flip - wl_rise)")]
     lines += [
         "let write_ratio = (wl_fall - wl_rise) / needed",
         "echo \"write_ratio = $&write_ratio\"",
@@ -388,7 +388,7 @@ def cell_checks(memory, when):
     """Every cell of memory against its value at when."""
     lines = []
     for (row, column), value in sorted(memory.items()):
-        lines += check_level(f"v({CELL.format(row=row, column=column)}.q)", when, value)
+        lines += check_level(f"v({CELL.format(row=row, column=column)}_q)", when, value)
     return lines
 
 
@@ -470,7 +470,7 @@ def reset_write():
         "* every unaddressed cell keeps its data",
     ]
     lines += cell_checks({cell: value for cell, value in memory.items() if cell not in word}, end)
-    nodes = [f"v({CELL.format(row=r, column=c)}.q)" for r, c in word]
+    nodes = [f"v({CELL.format(row=r, column=c)}_q)" for r, c in word]
     lines += ["", f"* the word holds {old:04b} or {data:04b} whole"]
     lines += whole_word(nodes, end, old, data)
     lines += ["", "* the read returns what the cells hold"]
@@ -530,7 +530,7 @@ def array_hold():
     ]
     for (row, column), value in sorted(checkerboard().items()):
         node = cell.format(row=row, column=column)
-        lines.append(f".ic v({node}.q)={{{value}*vdd_low}} v({node}.qb)={{{1 - value}*vdd_low}}")
+        lines.append(f".ic v({node}_q)={{{value}*vdd_low}} v({node}_qb)={{{1 - value}*vdd_low}}")
     probes = [(0, 1), (ROWS - 1, COLUMNS - 1)]
     lines += [
         "",
@@ -538,7 +538,7 @@ def array_hold():
         ".tran 100p 20n 0 1n",
         "",
         ".control",
-        "save i(vdda) v(vdda) " + " ".join(f"v({cell.format(row=r, column=c)}.q) v({cell.format(row=r, column=c)}.qb)" for r, c in probes),
+        "save i(vdda) v(vdda) " + " ".join(f"v({cell.format(row=r, column=c)}_q) v({cell.format(row=r, column=c)}_qb)" for r, c in probes),
         "run",
         "meas tran supply find v(vdda) at=1n",
         "let misses = 0",
@@ -548,8 +548,8 @@ def array_hold():
     for r, c in probes:
         node = cell.format(row=r, column=c)
         sign = 1 if preload(r, c) else -1
-        lines += [f"meas tran q_level find v({node}.q) at=20n",
-                  f"meas tran qb_level find v({node}.qb) at=20n",
+        lines += [f"meas tran q_level find v({node}_q) at=20n",
+                  f"meas tran qb_level find v({node}_qb) at=20n",
                   f"let misses = misses + (({sign} * (q_level - qb_level)) lt (supply / 2))"]
     lines += [
         "if misses > 0",

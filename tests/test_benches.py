@@ -1,5 +1,6 @@
 # Whole-macro bench generator and its measurements
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -37,17 +38,28 @@ def test_committed_decks_are_current(tmp_path):
         assert made.read_text() == (ROOT / "bench" / made.name).read_text(), made.name
     gen_array.main.__globals__["sys"].argv = ["gen_array.py", str(tmp_path)]
     gen_array.main()
-    for name in ("sram_array.sp", "sram_array_wires.sp"):
-        assert (tmp_path / name).read_text() == (ROOT / "netlist" / name).read_text(), name
+    assert (tmp_path / "sram_array.sp").read_text() == (ROOT / "netlist" / "sram_array.sp").read_text()
 
 
 def test_array_holds_every_cell_once():
     text = gen_array.netlist()
-    cells = [line.split()[0] for line in text.splitlines() if line.endswith(" bitcell")]
-    assert len(cells) == 256 and len(set(cells)) == 256
-    replica = [line for line in text.splitlines() if line.endswith(" bitcell_replica")]
-    assert len(replica) == 16
-    assert sum(line.split()[1] == "RWL" for line in replica) == len(gen_array.REPLICA_ACTIVE)
+    devices = [line.split() for line in text.splitlines() if line.startswith("X")]
+    cells = {words[0].split("_")[0] for words in devices if re.match(r"Xr\d+c\d+_", words[0])}
+    assert len(cells) == 256
+    replica = [words for words in devices if words[0].startswith("Xrep")]
+    assert len(replica) == 16 * 11
+    gates = [words[2] for words in replica if words[0].endswith("_mr2")]
+    assert gates.count("RWL") == len(gen_array.REPLICA_ACTIVE)
+
+
+def test_array_flattening_names_inner_nodes():
+    cell = gen_array.subcircuits(".subckt inv A Y VSS\nXN Y A VSS VSS nmos w=1u\nXP Y A M VSS pmos w=1u\n.ends\n")["inv"]
+    assert gen_array.expand(cell, "xr1c2", ["IN1", "OUT1", "VSS"]) == [
+        "Xr1c2_n OUT1 IN1 VSS VSS nmos w=1u",
+        "Xr1c2_p OUT1 IN1 xr1c2_m VSS pmos w=1u",
+    ]
+    with pytest.raises(ValueError):
+        gen_array.expand(cell, "xr0c0", ["IN1", "OUT1"])
 
 
 # Pattern plan
