@@ -10,7 +10,7 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 COSIM := build/cosim/sequencer.vvp
 COSIM_SOURCES := rtl/sram_sequencer.sv bench/cosim/sequencer_cosim.sv
 
-.PHONY: all pattern build layout benches launch lock test unit signoff sim clean
+.PHONY: all pattern build layout rules pictures benches launch lock test unit signoff sim clean
 
 # Default: the typical functional pattern on the whole macro
 all: pattern
@@ -29,6 +29,14 @@ layout: $(LAYOUT)
 $(LAYOUT): layout/sram_array.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/sram_array.tcl
 
+# Latch-up and wide-line spacing figures of the drawn array
+rules: $(LAYOUT)
+	$(PYTHON) layout/measure_rules.py $(LAYOUT) sram_array
+
+# Layout pictures for the README (not run in CI)
+pictures: $(LAYOUT)
+	$(PYTHON) layout/pictures.py $(LAYOUT) doc
+
 # Retype the whole-macro decks after a change to their generator
 benches:
 	$(PYTHON) scripts/gen_benches.py bench
@@ -45,8 +53,8 @@ $(COSIM): $(COSIM_SOURCES)
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-# The CI check: unit tests, then the whole sign-off
-test: build unit signoff
+# The CI check: unit tests, the layout figures, then the whole sign-off
+test: build unit rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
