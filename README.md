@@ -100,6 +100,28 @@ signoff/sram_array.toml of kind analog gives the array's own verdict: zero DRC e
 
 The cell is larger than the 3.4 um by 2.0 um that the schematic's wire estimates assume, so the drawn lines carry more capacitance than the estimates (19.4 fF against 11.6 fF on WL0 and 11.0 fF against 6.4 fF on RBL0). The whole-macro rows still run on the schematic array with the estimated wires, which is listed in signoff/pending.
 
+### Rule figures
+
+The kit's DRC in signoff/sram_array.toml gives the verdict on every rule. For the datasheet, layout/measure_rules.py also measures two rules and prints their figures as `name = number` lines. It takes the layer numbers from the kit's sg13g2.lyp under `PDK_ROOT`, so the kit must be installed. `make rules` runs it on build/layout/sram_array.gds, and `make test` includes it, so every CI log shows the figures. You can run it on any GDS with `python3 layout/measure_rules.py GDS [TOPCELL]`. It exits with 1 on a violation and with 2 when it cannot measure (no file, an unreadable file, no such top cell, no N+ area or no tie).
+
+A substrate tie is P+ active outside N-well with a contact under Metal1. A wide line is the part of a Metal1 shape wider than 0.3 um, or of a Metal2 to Metal5 shape wider than 0.39 um, and a space counts only where the two shapes run side by side for more than 1 um.
+
+| Rule | Limit | Array |
+|---|---|---|
+| LU.b, farthest point of N+ active outside N-well from a substrate tie | at most 20 um | 0.85 um |
+| M1.e, space beside a wide Metal1 line | at least 0.22 um | no wide line |
+| Mn.e, space beside a wide Metal2 to Metal5 line | at least 0.24 um | no wide line |
+
+The figures are from `make rules` on the layout that `make layout` draws from this revision's layout/sram_array.tcl. The VSS and VDDA rails are exactly 0.30 um wide, so they are not wide lines. Note that a Metal1 wire runs 0.19 um from the VSS rail for 3.3 um in the bit cell, so a wider rail would break M1.e.
+
+### Pictures
+
+`make pictures` runs layout/pictures.py, which draws the bit cell (doc/layout_bitcell.png) and the bottom right corner of the array (doc/layout_array_corner.png) from build/layout/sram_array.gds with KLayout and the kit's layer colours. The corner shows the last real column, the replica column, the substrate tie strips under VSS and the well tie strip under VDDA. CI does not run it, so rerun it after a change to the layout and commit the pictures.
+
+![Bit cell](doc/layout_bitcell.png)
+
+![Corner of the array with the replica column](doc/layout_array_corner.png)
+
 ## Getting started
 
 You need the machine's EDA tools (ngspice 45, Icarus Verilog, the IHP SG13G2 kit under `PDK_ROOT`) and the sign-off command `signoff`, which is part of this machine and not of this repository.
