@@ -10,7 +10,7 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 COSIM := build/cosim/sequencer.vvp
 COSIM_SOURCES := rtl/sram_sequencer.sv bench/cosim/sequencer_cosim.sv
 
-.PHONY: all pattern build layout rules pictures benches launch lock test unit signoff sim clean
+.PHONY: all pattern build layout rules pictures benches launch cycle lock test unit signoff sim clean
 
 # Default: the typical functional pattern on the whole macro
 all: pattern
@@ -36,6 +36,10 @@ rules: $(LAYOUT)
 # Layout pictures for the README (not run in CI)
 pictures: $(LAYOUT)
 	$(PYTHON) layout/pictures.py $(LAYOUT) doc
+
+# Minimum clock period of each range, bisected at ss_cold (not run in CI)
+cycle: build
+	$(PYTHON) scripts/cycle.py
 
 # Retype the whole-macro decks after a change to their generator
 benches:

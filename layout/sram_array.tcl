@@ -321,7 +321,9 @@ foreach {variant active} {bitcell_replica 1 bitcell_replica_idle 0} {
     finish ${variant}_work $variant {RWL RBL VDDA VSS}
 }
 
-# Place 16 rows of 16 bit cells and the replica column on the right
+# Place 16 rows of 16 bit cells and the replica column on the left
+# The replica column sits beside the row decoder and the replica timer, so
+# RWL and STOP stay short.
 # Odd rows are flipped, so each rail is shared by two rows.
 set rows 16
 set columns 16
@@ -335,7 +337,7 @@ for {set r 0} {$r < $rows} {incr r} {
         } else {
             set cell bitcell_replica_idle
         }
-        set xc [expr {$c*$width}]
+        set xc [expr {$c < $columns ? ($c+1)*$width : 0}]
         if {$r % 2 == 0} {
             box values ${xc}um [expr {$r*$height}]um ${xc}um [expr {$r*$height}]um
             getcell $cell child 0 0
@@ -364,12 +366,12 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 foreach {name xl} [list WLA $x(2) WLB $x(5) RBL $xr] {
     for {set c 0} {$c < $columns} {incr c} {
-        port_label $name$c metal2 [expr {$c*$width + $xl}] $half
+        port_label $name$c metal2 [expr {($c+1)*$width + $xl}] $half
         lappend ports $name$c
     }
 }
-port_label RWL metal2 [expr {$columns*$width + $x(2)}] $half
-port_label RBL_REP metal2 [expr {$columns*$width + $xr}] $half
+port_label RWL metal2 $x(2) $half
+port_label RBL_REP metal2 $xr $half
 port_label VDDA metal1 0.5 $height
 port_label VSS metal1 0.5 0
 lappend ports RWL RBL_REP VDDA VSS

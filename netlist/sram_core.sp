@@ -20,8 +20,8 @@ Xread RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 
 Xtimer RBL_REP RWL GO_CORE WRITE MODE_LOW STOP SAE PRE_N DONE VDDA VDD VSS replica_timer
 
 * periphery wires, 0.2 fF/um, along the drawn array (130.9 x 55.6 um)
-* The decoder is on the left and the replica column on the right, so RWL,
-* STOP and GO_CORE each cross the array's width below it.
+* The replica column and timer sit on the left, beside the decoder, so RWL
+* and STOP are short; GO_CORE, PRE_N, SAE and COL cross the array's width.
 * PRE_N, SAE and COL run along the column periphery, 131 um
 Cpre PRE_N VSS 26.2f
 Csae SAE VSS 26.2f
@@ -31,9 +31,9 @@ Ccol2 COL2 VSS 26.2f
 Ccol3 COL3 VSS 26.2f
 * GO_CORE reaches the decoder, the write drivers and the timer, 131 um
 Cgo GO_CORE VSS 26.2f
-* RWL runs from the decoder to the replica column, 131 um
-Crwl RWL VSS 26.2f
-* STOP runs from the timer back to the decoder's enable, 131 um
-Cstop STOP VSS 26.2f
+* RWL runs from the decoder into the replica column, 10 um
+Crwl RWL VSS 2f
+* STOP runs from the timer to the decoder's enable, 20 um
+Cstop STOP VSS 4f
 
 .ends sram_core

@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+"""Minimum clock period of each range"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import gen_benches  # noqa: E402
+
+# Bisection bounds and resolution in ns: the fast bound is the published 10 ns
+# period, the low one 30 ns, and both are known to pass
+SEARCH = {"fast": (4.0, 10.0, 0.25), "low": (10.0, 30.0, 0.5)}
+CORNER = "ss_cold"
+CONFIRM = "ff_hot"
+JOBS = 2
+
+
+def deck(range_name, period_ns):
+    """The access deck of one range at another clock period, with its includes from build/cycle."""
+    saved = gen_benches.RANGES[range_name]["period_ns"]
+    gen_benches.RANGES[range_name]["period_ns"] = period_ns
+    try:
+        text = gen_benches.access(range_name)
+    finally:
+        gen_benches.RANGES[range_name]["period_ns"] = saved
+    text = text.replace(".include ../netlist/", ".include ../../netlist/")
+    return text.replace(".include sram64x4_tb.inc", ".include ../../bench/sram64x4_tb.inc")
+
+
+def configuration(folder, benches):
+    """A sign-off configuration with the project's corners, cells and these benches."""
+    own = (ROOT / "signoff" / "sram64x4.toml").read_text()
+    head = own[:own.index("# Whole macro")]
+    lines = [head.rstrip(), ""]
+    for name in benches:
+        lines += ["[[bench]]", f'name = "{name}"', f'deck = "{(folder / name).relative_to(ROOT)}.sp"', ""]
+    path = folder / "cycle.toml"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def run(folder, range_name, period_ns, corner):
+    """Run the access bench at one period and corner; True when every read held."""
+    name = f"access_{range_name}_{period_ns:.2f}".replace(".", "p")
+    (folder / f"{name}.sp").write_text(deck(range_name, period_ns))
+    config = configuration(folder, [name])
+    out = folder / "runs" / f"{name}_{corner}"
+    print(f"{range_name} range, {period_ns:.2f} ns, {corner}: running", flush=True)
+    result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), name, "--corner", corner,
+                             "-j", str(JOBS), "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}_{corner}.log").write_text(log)
+    runs = [line for line in log.splitlines() if line.startswith(f"{name} {corner}")]
+    if not runs:
+        raise RuntimeError(f"no run reported for {name} at {corner}, see {folder / (name + '_' + corner + '.log')}")
+    times = []
+    passed = True
+    for line in runs:
+        # Both reads must report an access time, printed as a range
+        found = re.search(r"t_access_ns=([0-9.e+-]+)\.\.([0-9.e+-]+)", line)
+        if not found or "Error" in line or "ngspice" in line:
+            passed = False
+            continue
+        times.append(float(found.group(2)))
+    worst = f"{max(times):.3f} ns" if times else "none"
+    verdict = "pass" if passed else "fail"
+    print(f"{range_name} range, {period_ns:.2f} ns, {corner}: {verdict}, slowest t_access {worst}", flush=True)
+    return passed, worst
+
+
+def bisect(folder, range_name, steps):
+    low, high, resolution = SEARCH[range_name]
+    while high - low > resolution:
+        period = round((low + high) / 2 / resolution) * resolution
+        if period in (low, high):
+            break
+        passed, worst = run(folder, range_name, period, CORNER)
+        steps.append((range_name, period, CORNER, passed, worst))
+        if passed:
+            high = period
+        else:
+            low = period
+    return high
+
+
+def main():
+    ranges = sys.argv[1:] or list(SEARCH)
+    folder = ROOT / "build" / "cycle"
+    folder.mkdir(parents=True, exist_ok=True)
+    steps = []
+    for range_name in ranges:
+        minimum = bisect(folder, range_name, steps)
+        passed, worst = run(folder, range_name, minimum, CONFIRM)
+        steps.append((range_name, minimum, CONFIRM, passed, worst))
+        print(f"minimum_period_{range_name}_ns = {minimum:.2f}  (confirmed at {CONFIRM}: {'pass' if passed else 'fail'})",
+              flush=True)
+
+    # Print every step as a table for doc/timing.rst
+    print()
+    print("| Range | Period (ns) | Corner | Result | Slowest t_access |")
+    print("|---|---|---|---|---|")
+    for range_name, period, corner, passed, worst in steps:
+        print(f"| {range_name} | {period:.2f} | {corner} | {'pass' if passed else 'fail'} | {worst} |")
+    if not all(passed for _, _, corner, passed, _ in steps if corner == CONFIRM):
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, RuntimeError, ValueError) as error:
+        print(f"cycle: {error}", file=sys.stderr)
+        sys.exit(1)
