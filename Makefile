@@ -9,6 +9,7 @@ LAYOUT := build/layout/sram_array.gds
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 COSIM := build/cosim/sequencer.vvp
 COSIM_SOURCES := rtl/sram_sequencer.sv bench/cosim/sequencer_cosim.sv
+LAUNCH_TABLE := bench/cosim/launch_table.svh
 
 .PHONY: all pattern build layout benches launch lock test unit signoff sim clean
 
@@ -33,13 +34,13 @@ $(LAYOUT): layout/sram_array.tcl
 benches:
 	$(PYTHON) scripts/gen_benches.py bench
 
-# Sequencer launch delays for the d_cosim wrapper (slow Liberty, and ngspice at 0.85 V)
+# Sequencer launch table of the d_cosim wrapper (kit Liberty, and ngspice at each corner)
 launch:
-	$(PYTHON) scripts/launch/launch.py build/launch
+	$(PYTHON) scripts/launch/launch.py build/launch $(LAUNCH_TABLE)
 
-$(COSIM): $(COSIM_SOURCES)
+$(COSIM): $(COSIM_SOURCES) $(LAUNCH_TABLE)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -s sequencer_cosim -o $@ $(COSIM_SOURCES)
+	iverilog -g2012 -Wall -I $(dir $(LAUNCH_TABLE)) -s sequencer_cosim -o $@ $(COSIM_SOURCES)
 
 # Refresh the project's copy of the locked limits (not run in CI)
 lock:

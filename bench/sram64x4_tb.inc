@@ -23,14 +23,30 @@ Xin_d1 D1_B D1 VDDS VSS sg13g2_buf_1
 Xin_d0 D0_B D0 VDDS VSS sg13g2_buf_1
 Xin_done DONE_B DONE VDDS VSS sg13g2_buf_1
 
+* corner of the MOS models, for the sequencer's launch table
+* The kit's corner sections set sg13g2_lv_nmos_ctl to a value of their own, and
+* each mismatch section to that of its corner. A model set that matches none
+* raises no bit, and the sequencer stops the run.
+.param corner_tt={abs(sg13g2_lv_nmos_ctl - 1.2080) < 1e-4}
+.param corner_ss={abs(sg13g2_lv_nmos_ctl - 0.4939) < 1e-4}
+.param corner_ff={abs(sg13g2_lv_nmos_ctl - 1.4310) < 1e-4}
+.param corner_sf={abs(sg13g2_lv_nmos_ctl - 0.8509) < 1e-4}
+.param corner_fs={abs(sg13g2_lv_nmos_ctl - 1.3195) < 1e-4}
+Vcorner_tt CORNER_TT VSS {corner_tt * vsup}
+Vcorner_ss CORNER_SS VSS {corner_ss * vsup}
+Vcorner_ff CORNER_FF VSS {corner_ff * vsup}
+Vcorner_sf CORNER_SF VSS {corner_sf * vsup}
+Vcorner_fs CORNER_FS VSS {corner_fs * vsup}
+
 * bridges and sequencer
-* The d_cosim delay is part of the launch, and must be at least the bench's TMAX
+* The wrapper counts the d_cosim delay and the bridges' 15 ps in the launch.
+* The d_cosim delay must be at least the bench's TMAX.
 .model seq_in adc_bridge in_low={vsup/2} in_high={vsup/2} rise_delay=10p fall_delay=10p
 .model seq_out dac_bridge out_low=0 out_high={vsup} out_undef={vsup/2} t_rise=10p t_fall=10p
 .model seq_logic d_cosim delay=300p simulation="ivlng" sim_args=["$ROOT/build/cosim/sequencer.vvp"]
-Ain [CLK_B RST_N_B EN_B WE_B MODE_B A5_B A4_B A3_B A2_B A1_B A0_B D3_B D2_B D1_B D0_B DONE_B]
-+ [clk_d rst_n_d en_d we_d mode_d a5_d a4_d a3_d a2_d a1_d a0_d d3_d d2_d d1_d d0_d done_d] seq_in
-Aseq [clk_d rst_n_d en_d we_d mode_d a5_d a4_d a3_d a2_d a1_d a0_d d3_d d2_d d1_d d0_d done_d]
+Ain [CORNER_TT CORNER_SS CORNER_FF CORNER_SF CORNER_FS CLK_B RST_N_B EN_B WE_B MODE_B A5_B A4_B A3_B A2_B A1_B A0_B D3_B D2_B D1_B D0_B DONE_B]
++ [tt_d ss_d ff_d sf_d fs_d clk_d rst_n_d en_d we_d mode_d a5_d a4_d a3_d a2_d a1_d a0_d d3_d d2_d d1_d d0_d done_d] seq_in
+Aseq [tt_d ss_d ff_d sf_d fs_d clk_d rst_n_d en_d we_d mode_d a5_d a4_d a3_d a2_d a1_d a0_d d3_d d2_d d1_d d0_d done_d]
 + [go_d ra3_d ra2_d ra1_d ra0_d col3_d col2_d col1_d col0_d din3_d din2_d din1_d din0_d write_d mode_low_d] seq_logic
 Aout [go_d ra3_d ra2_d ra1_d ra0_d col3_d col2_d col1_d col0_d din3_d din2_d din1_d din0_d write_d mode_low_d]
 + [GO_DAC RA3_DAC RA2_DAC RA1_DAC RA0_DAC COL3_DAC COL2_DAC COL1_DAC COL0_DAC DIN3_DAC DIN2_DAC DIN1_DAC DIN0_DAC WRITE_DAC MODE_LOW_DAC] seq_out

@@ -1,23 +1,41 @@
 #!/usr/bin/env python3
-# Sequencer launch delays
+# Sequencer launch table
 import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[2]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-LIBERTY = KIT / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib"
+LIBERTY_FOLDER = KIT / "libs.ref/sg13g2_stdcell/lib"
 CELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MODELS = KIT / "libs.tech/ngspice/models/cornerMOSlv.lib"
 OSDI = KIT / "libs.tech/ngspice/osdi"
 DECK = Path(__file__).resolve().parent / "launch_low.sp"
+LIMITS = ROOT / "signoff/sram64x4.limits.toml"
+TABLE = ROOT / "bench/cosim/launch_table.svh"
 
 FLIP_FLOP = "sg13g2_dfrbp_1"
 GATE = "sg13g2_buf_1"
 CLK_SLEW_NS = 0.1
 WIRE_PF = 0.005
-TEMPERATURES = (0, 85)
+# The dac_bridge ramps in 10 ps, which is 6 ps from 20 to 80 %
+BRIDGE_SLEW_NS = 0.006
+
+# Order of the corner bits in sram64x4_seq and the wrapper
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+# The kit has no skewed Liberty. sf and fs take the slow one, the only one at
+# their 1.08 V supply, and a slow process bounds the skewed ones from above.
+LIBERTY = {
+    "tt": "sg13g2_stdcell_typ_1p20V_25C.lib",
+    "ss": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "ff": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+    "sf": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "fs": "sg13g2_stdcell_slow_1p08V_125C.lib",
+}
 
 
 def group(text, head):
@@ -63,8 +81,8 @@ def group_values(table_body):
     return match.group(1)
 
 
-def bracket(axis, value):
-    if value < axis[0] or value > axis[-1]:
+def bracket(axis, value, extrapolate=False):
+    if value > axis[-1] or (value < axis[0] and not extrapolate):
         raise ValueError(f"{value} lies outside the table ({axis[0]} to {axis[-1]})")
     for index in range(len(axis) - 1):
         if value <= axis[index + 1]:
@@ -72,9 +90,10 @@ def bracket(axis, value):
     return len(axis) - 2
 
 
-def lookup(tables, slew, load):
+def lookup(tables, slew, load, extrapolate=False):
+    """Interpolate bilinearly. extrapolate lets the slew fall below the first index, as STA tools do."""
     slews, loads, rows = tables
-    i, j = bracket(slews, slew), bracket(loads, load)
+    i, j = bracket(slews, slew, extrapolate), bracket(loads, load)
     u = (slew - slews[i]) / (slews[i + 1] - slews[i])
     v = (load - loads[j]) / (loads[j + 1] - loads[j])
     return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
@@ -118,73 +137,133 @@ def worst(delays):
 
 
 def fast_launch(library):
-    gate_input = capacitance(library, GATE, "A")
-    load = gate_input + WIRE_PF
+    """CLK to Q, plus what Q's own edge adds to the next buffer against the bridge's edge, in ps."""
+    load = capacitance(library, GATE, "A") + WIRE_PF
     clock_arc = arc(library, FLIP_FLOP, "Q", "CLK")
     gate_arc = arc(library, GATE, "X", "A")
 
-    # Follow each Q edge through the gate
+    # Follow each Q edge into the gate
     paths = {}
     for edge in ("rise", "fall"):
         clock_to_q = lookup(table(clock_arc, f"cell_{edge}"), CLK_SLEW_NS, load)
         q_slew = lookup(table(clock_arc, f"{edge}_transition"), CLK_SLEW_NS, load)
-        through_gate = lookup(table(gate_arc, f"cell_{edge}"), q_slew, load)
-        paths[edge] = (clock_to_q + through_gate) * 1e3
-        print(f"  {edge}: CLK to Q {clock_to_q * 1e3:.1f} ps, Q slew {q_slew * 1e3:.1f} ps, "
-              f"gate {through_gate * 1e3:.1f} ps", flush=True)
+        gate_table = table(gate_arc, f"cell_{edge}")
+        slew_penalty = (lookup(gate_table, q_slew, load)
+                        - lookup(gate_table, BRIDGE_SLEW_NS, load, extrapolate=True))
+        paths[edge] = (clock_to_q + slew_penalty) * 1e3
+        print(f"    {edge}: CLK to Q {clock_to_q * 1e3:.1f} ps, Q slew {q_slew * 1e3:.1f} ps, "
+              f"slew penalty {slew_penalty * 1e3:.1f} ps", flush=True)
     return worst(paths)
 
 
-def low_launch(run_folder):
+def corners(limits_text):
+    """Map each process to its corner of the limits file."""
+    found = {}
+    for corner in tomllib.loads(limits_text).get("corner", []):
+        process = corner["process"]
+        if process in found:
+            raise ValueError(f"corners {found[process]['name']} and {corner['name']} share process {process}")
+        try:
+            found[process] = {"name": corner["name"], "vdd": float(corner["vdd"]),
+                              "vdd_low": float(corner["params"]["vdd_low"]), "temp": float(corner["temp"])}
+        except KeyError as missing:
+            raise ValueError(f"corner {corner.get('name')} has no {missing}") from None
+    if set(found) != set(PROCESSES):
+        raise ValueError(f"the limits name processes {sorted(found)}, the wrapper {sorted(PROCESSES)}")
+    return found
+
+
+def simulate(run_folder, process, vdd, celsius):
+    """Run the launch deck at one process, supply and temperature."""
     run_folder.mkdir(parents=True, exist_ok=True)
     models = "".join(f"osdi {path}\n" for path in sorted(OSDI.glob("*.osdi")))
     (run_folder / ".spiceinit").write_text("set num_threads=1\n" + models)
-    (run_folder / "launch_models.sp").write_text(f".lib {MODELS} mos_ss\n.include {CELLS}\n")
-    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=run_folder,
-                            capture_output=True, text=True)
+    (run_folder / "launch_corner.sp").write_text(
+        f".lib {MODELS} mos_{process}\n.include {CELLS}\n.param vdd={vdd}\n.temp {celsius:g}\n")
+    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=run_folder, capture_output=True, text=True)
     (run_folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited with {result.returncode}, see {run_folder / 'run.log'}")
-    delays = read_low(result.stdout + result.stderr)
-    for (celsius, edge), delay in delays.items():
-        print(f"  {celsius} C {edge}: {delay:.1f} ps", flush=True)
-    return worst(delays)
+    return read_low(result.stdout + result.stderr)
 
 
 def read_low(log):
-    """Collect every edge at every temperature from the deck's output."""
+    """Launch of each Q edge from the deck's output, in ps."""
     errors = re.findall(r"(?m)^\s*Error.*$", log)
     if errors:
         raise RuntimeError(f"ngspice reported: {errors[0].strip()}")
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)\s*$", log))
+
+    def figure(name):
+        try:
+            value = float(figures[name])
+        except (KeyError, ValueError):
+            raise RuntimeError(f"{name} missing or unreadable in the ngspice output") from None
+        if not value > 0:
+            raise RuntimeError(f"{name} is not a positive delay")
+        return value
+
     delays = {}
-    for celsius in TEMPERATURES:
-        for edge in ("rise", "fall"):
-            name = f"launch_{edge}_ps_{celsius}"
-            try:
-                delays[(celsius, edge)] = float(figures[name])
-            except (KeyError, ValueError):
-                raise RuntimeError(f"{name} missing or unreadable in the ngspice output") from None
-            if not delays[(celsius, edge)] > 0:
-                raise RuntimeError(f"{name} is not a positive delay")
+    for edge in ("rise", "fall"):
+        clock_to_q = figure(f"clk_q_{edge}_ps")
+        slew_penalty = figure(f"gate_{edge}_ps") - figure(f"bridge_{edge}_ps")
+        delays[edge] = clock_to_q + slew_penalty
+        print(f"    {edge}: CLK to Q {clock_to_q:.1f} ps, Q slew {figure(f'q_{edge}_slew_ps'):.1f} ps, "
+              f"slew penalty {slew_penalty:.1f} ps", flush=True)
     return delays
 
 
+def svh(rows):
+    """The wrapper's table, one localparam for each range and process."""
+    lines = ["// Generated by `make launch` (scripts/launch/launch.py). Do not edit.",
+             "// Sequencer launch in ns: sg13g2_dfrbp_1 CLK to Q into one sg13g2_buf_1 input and 5 fF, plus what",
+             "// Q's own edge adds to the delay of the benches' buffer over the bridge's 10 ps edge.",
+             ""]
+    for low in (False, True):
+        lines.append("// Low-voltage range, ngspice on the kit's cell netlists" if low
+                     else "// Fast range, the kit's Liberty")
+        for row in rows:
+            picoseconds, source = (row["low_ps"], row["low_source"]) if low else (row["fast_ps"], row["fast_source"])
+            name = f"LAUNCH_{'LOW' if low else 'FAST'}_{row['process'].upper()}_NS"
+            lines.append(f"localparam real {name} = {picoseconds / 1e3:.3f};  // {row['corner']}: {source}")
+        lines.append("")
+    return "\n".join(lines)
+
+
 def main():
-    run_folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/launch").resolve()
+    run_root = Path(sys.argv[1] if len(sys.argv) > 1 else "build/launch").resolve()
+    output = Path(sys.argv[2]).resolve() if len(sys.argv) > 2 else TABLE
+    by_process = corners(LIMITS.read_text())
 
-    print(f"Reading {LIBERTY.name}: {FLIP_FLOP} CLK to Q plus {GATE}, "
-          f"CLK slew {CLK_SLEW_NS * 1e3:.0f} ps", flush=True)
-    library = LIBERTY.read_text()
-    print(f"  load on Q and on the gate {(capacitance(library, GATE, 'A') + WIRE_PF) * 1e3:.2f} fF",
-          flush=True)
-    fast_edge, fast_ps = fast_launch(library)
+    rows = []
+    for process in PROCESSES:
+        corner = by_process[process]
+        row = {"process": process, "corner": corner["name"]}
 
-    print(f"Running {DECK.name} at ss, 0.85 V, {TEMPERATURES[0]} and {TEMPERATURES[1]} C", flush=True)
-    (celsius, low_edge), low_ps = low_launch(run_folder)
+        # Read the fast range from the Liberty of the process
+        liberty = LIBERTY[process]
+        print(f"{corner['name']}, fast range: {liberty}, CLK slew {CLK_SLEW_NS * 1e3:.0f} ps", flush=True)
+        edge, row["fast_ps"] = fast_launch((LIBERTY_FOLDER / liberty).read_text())
+        name = liberty.removeprefix("sg13g2_stdcell_").removesuffix(".lib")
 
-    print(f"launch_fast_ps = {fast_ps:.0f}  ({fast_edge})")
-    print(f"launch_low_ps = {low_ps:.0f}  ({low_edge}, {celsius} C)")
+        # Check it against ngspice at the corner itself
+        print(f"  check in ngspice at {process}, {corner['vdd']:g} V, {corner['temp']:g} C", flush=True)
+        check_edge, check_ps = worst(simulate(run_root / f"{corner['name']}_fast", process,
+                                              corner["vdd"], corner["temp"]))
+        row["fast_source"] = (f"Liberty {name}, {edge} ({check_ps / 1e3:.3f} in ngspice at {process}, "
+                              f"{corner['vdd']:g} V, {corner['temp']:g} C, {check_edge})")
+
+        # Simulate the low range at the corner
+        print(f"{corner['name']}, low range: ngspice at {process}, {corner['vdd_low']:g} V, "
+              f"{corner['temp']:g} C", flush=True)
+        edge, row["low_ps"] = worst(simulate(run_root / f"{corner['name']}_low", process,
+                                             corner["vdd_low"], corner["temp"]))
+        row["low_source"] = f"ngspice at {process}, {corner['vdd_low']:g} V, {corner['temp']:g} C, {edge}"
+        rows.append(row)
+        print(f"  launch_fast_ps = {row['fast_ps']:.0f}, launch_low_ps = {row['low_ps']:.0f}", flush=True)
+
+    output.write_text(svh(rows))
+    print(f"Wrote {output}")
 
 
 if __name__ == "__main__":
