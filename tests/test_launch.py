@@ -1,14 +1,23 @@
 #!/usr/bin/env python3
-# Launch measurement tests
+# Launch table tests
+import os
+import re
+import subprocess
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts" / "launch"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts" / "launch"))
 import launch  # noqa: E402
 
 SLEWS = (0.02, 0.1, 0.4)
 LOADS = (0.001, 0.01, 0.05)
+WRAPPER = ROOT / "bench/cosim/sequencer_cosim.sv"
+SEQUENCER = ROOT / "rtl/sram_sequencer.sv"
+INCLUDE = ROOT / "bench/sram64x4_tb.inc"
+CASE = ROOT / "tests/cases/launch_seq.sp"
 
 
 def plane(base, per_slew, per_load):
@@ -46,23 +55,29 @@ def library(q_rise=0.30, q_fall=0.25, gate_rise=0.10, gate_fall=0.08, skip_cell=
     return "library (test) {\n" + "".join(text for name, text in cells.items() if name != skip_cell) + "}\n"
 
 
-def expected_ps(q_base, gate_base):
+def expected_ps(q_base):
+    """CLK to Q, and the gate's slope of 1.0 over Q's 0.05 ns edge against the bridge's edge."""
     load = 0.003 + launch.WIRE_PF
     clock_to_q = q_base + 0.5 * launch.CLK_SLEW_NS + 4.0 * load
-    through_gate = gate_base + 1.0 * 0.05 + 2.0 * load
-    return (clock_to_q + through_gate) * 1e3
+    slew_penalty = 1.0 * (0.05 - launch.BRIDGE_SLEW_NS)
+    return (clock_to_q + slew_penalty) * 1e3
 
 
 class FastRange(unittest.TestCase):
     def test_known_answer(self):
         edge, delay = launch.fast_launch(library())
         self.assertEqual(edge, "rise")
-        self.assertAlmostEqual(delay, expected_ps(0.30, 0.10), places=3)
+        self.assertAlmostEqual(delay, expected_ps(0.30), places=3)
 
     def test_worst_edge_in_both_orders(self):
         edge, delay = launch.fast_launch(library(q_rise=0.25, q_fall=0.30, gate_rise=0.08, gate_fall=0.10))
         self.assertEqual(edge, "fall")
-        self.assertAlmostEqual(delay, expected_ps(0.30, 0.10), places=3)
+        self.assertAlmostEqual(delay, expected_ps(0.30), places=3)
+
+    def test_gate_delay_itself_is_not_counted(self):
+        _, slow_gate = launch.fast_launch(library(gate_rise=0.5, gate_fall=0.5))
+        _, fast_gate = launch.fast_launch(library(gate_rise=0.01, gate_fall=0.01))
+        self.assertAlmostEqual(slow_gate, fast_gate, places=3)
 
     def test_missing_cell_fails(self):
         with self.assertRaises(ValueError):
@@ -77,34 +92,44 @@ class FastRange(unittest.TestCase):
         with self.assertRaises(ValueError):
             launch.lookup(([0.1, 0.2], [0.001, 0.01], [[1, 2], [3, 4]]), 0.05, 0.005)
 
+    def test_extrapolation_below_the_table_only(self):
+        tables = ([0.1, 0.2], [0.001, 0.01], [[1, 1], [3, 3]])
+        self.assertAlmostEqual(launch.lookup(tables, 0.05, 0.005, extrapolate=True), 0.0)
+        with self.assertRaises(ValueError):
+            launch.lookup(tables, 0.3, 0.005, extrapolate=True)
 
-LOW_LOG = """launch_rise_ps_0 = 1082.25
-launch_fall_ps_0 = 995.45
-clk_slew_ps_0 = 60.76
-launch_rise_ps_85 = 936.44
-launch_fall_ps_85 = 863.95
+
+LOW_LOG = """clk_q_rise_ps = 789.036
+clk_q_fall_ps = 716.226
+gate_rise_ps = 293.737
+gate_fall_ps = 279.909
+bridge_rise_ps = 197.53
+bridge_fall_ps = 204.982
+clk_slew_ps = 61.0323
+q_rise_slew_ps = 116.938
+q_fall_slew_ps = 103.423
 """
 
 
 class LowRange(unittest.TestCase):
     def test_known_answer(self):
         key, delay = launch.worst(launch.read_low(LOW_LOG))
-        self.assertEqual(key, (0, "rise"))
-        self.assertAlmostEqual(delay, 1082.25)
+        self.assertEqual(key, "rise")
+        self.assertAlmostEqual(delay, 789.036 + 293.737 - 197.53, places=3)
 
     def test_worst_in_both_orders(self):
-        swapped = LOW_LOG.replace("1082.25", "900.0").replace("863.95", "1200.0")
+        swapped = LOW_LOG.replace("789.036", "600.0")
         key, delay = launch.worst(launch.read_low(swapped))
-        self.assertEqual(key, (85, "fall"))
-        self.assertAlmostEqual(delay, 1200.0)
+        self.assertEqual(key, "fall")
+        self.assertAlmostEqual(delay, 716.226 + 279.909 - 204.982, places=3)
 
     def test_missing_figure_fails(self):
         with self.assertRaises(RuntimeError):
-            launch.read_low(LOW_LOG.replace("launch_fall_ps_85 = 863.95\n", ""))
+            launch.read_low(LOW_LOG.replace("bridge_fall_ps = 204.982\n", ""))
 
     def test_garbled_figure_fails(self):
         with self.assertRaises(RuntimeError):
-            launch.read_low(LOW_LOG.replace("936.44", "$&rise_ps"))
+            launch.read_low(LOW_LOG.replace("293.737", "$&gate_rise_ps"))
 
     def test_error_line_fails(self):
         with self.assertRaises(RuntimeError):
@@ -113,6 +138,143 @@ class LowRange(unittest.TestCase):
     def test_empty_output_fails(self):
         with self.assertRaises(RuntimeError):
             launch.read_low("")
+
+
+CORNER = """[[corner]]
+name = "{name}"
+process = "{process}"
+vdd = 1.2
+temp = 27
+params = {{ vdd_low = 0.9 }}
+"""
+
+
+def limits(processes):
+    return "".join(CORNER.format(name=f"{process}_{index}", process=process)
+                   for index, process in enumerate(processes))
+
+
+def table_entries(text):
+    return {(match[1], match[2]): float(match[3]) for match in
+            re.finditer(r"(?m)^localparam real LAUNCH_(FAST|LOW)_(\w+)_NS = ([0-9.]+);  // \S+: \S", text)}
+
+
+class Table(unittest.TestCase):
+    def test_project_corners_cover_the_wrapper(self):
+        found = launch.corners(launch.LIMITS.read_text())
+        self.assertEqual(set(found), set(launch.PROCESSES))
+        print("corners:", ", ".join(f"{process} {row['name']} {row['vdd_low']} V {row['temp']:g} C"
+                                    for process, row in found.items()))
+
+    def test_shared_process_fails(self):
+        with self.assertRaises(ValueError):
+            launch.corners(limits(("tt", "ss", "ff", "sf", "fs", "ss")))
+
+    def test_missing_process_fails(self):
+        with self.assertRaises(ValueError):
+            launch.corners(limits(("tt", "ss", "ff", "sf")))
+
+    def test_corner_without_low_supply_fails(self):
+        with self.assertRaises(ValueError):
+            launch.corners(limits(launch.PROCESSES).replace("params = { vdd_low = 0.9 }\n", "", 1))
+
+    def test_written_table(self):
+        rows = [{"process": process, "corner": process, "fast_ps": 100.0 * (index + 1), "fast_source": "a",
+                 "low_ps": 1000.0 + index, "low_source": "b"} for index, process in enumerate(launch.PROCESSES)]
+        text = launch.svh(rows)
+        self.assertIn("Generated by `make launch`", text.splitlines()[0])
+        entries = table_entries(text)
+        self.assertEqual(len(entries), 10)
+        self.assertAlmostEqual(entries[("FAST", "SS")], 0.2)
+        self.assertAlmostEqual(entries[("LOW", "FS")], 1.004)
+
+    def test_committed_table_is_whole(self):
+        text = launch.TABLE.read_text()
+        self.assertIn("Generated by `make launch`", text.splitlines()[0])
+        entries = table_entries(text)
+        self.assertEqual(set(entries), {(kind, process.upper()) for kind in ("FAST", "LOW")
+                                        for process in launch.PROCESSES})
+        self.assertTrue(all(0.05 < value < 3.0 for value in entries.values()), entries)
+
+
+def section_parameter(text, section, name):
+    body = re.search(rf"(?ims)^\.lib {section}\s*$(.*?)^\.endl", text)
+    if not body:
+        raise ValueError(f"no section {section}")
+    value = re.search(rf"(?m)^\s*\.param\s+{name}\s*=\s*([-0-9.eE+]+)\s*$", body[1])
+    if not value:
+        raise ValueError(f"section {section} sets no {name}")
+    return float(value[1])
+
+
+class CornerBits(unittest.TestCase):
+    def setUp(self):
+        self.include = INCLUDE.read_text()
+        self.thresholds = {match[1]: float(match[2]) for match in re.finditer(
+            r"(?m)^\.param corner_(\w+)=\{abs\(sg13g2_lv_nmos_ctl - ([0-9.]+)\) < 1e-4\}", self.include)}
+
+    def test_every_section_raises_its_own_bit(self):
+        library = launch.MODELS.read_text()
+        self.assertEqual(list(self.thresholds), list(launch.PROCESSES))
+        for process in launch.PROCESSES:
+            for section in (f"mos_{process}", f"mos_{process}_mismatch"):
+                value = section_parameter(library, section, "sg13g2_lv_nmos_ctl")
+                raised = [name for name, threshold in self.thresholds.items() if abs(value - threshold) < 1e-4]
+                print(f"{section}: sg13g2_lv_nmos_ctl = {value}, bit {raised}")
+                self.assertEqual(raised, [process], section)
+
+    def test_bridge_order_matches_the_wrapper(self):
+        bits = re.search(r"(?m)^Aseq \[(.*?)\]", self.include)[1].split()
+        self.assertEqual(bits[:5], [f"{process}_d" for process in launch.PROCESSES])
+        self.assertEqual(len(bits), 21)
+        self.assertIn("input  logic [20:0] pins", WRAPPER.read_text())
+
+
+def corner_deck(folder, section, vdd, celsius):
+    """Write the model and subcircuit includes of tests/cases/launch_seq.sp."""
+    models = "".join(f"osdi {path}\n" for path in sorted(launch.OSDI.glob("*.osdi")))
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + models)
+    (folder / "launch_corner.sp").write_text(
+        f".lib {launch.MODELS} {section}\n.include {launch.CELLS}\n.param vdd={vdd}\n.temp {celsius:g}\n")
+    subcircuit = re.search(r"(?ms)^\.subckt sram64x4_seq .*?^\.ends sram64x4_seq", INCLUDE.read_text())[0]
+    (folder / "sequencer.inc").write_text(subcircuit.replace("$ROOT/build/cosim/sequencer.vvp",
+                                                             str(folder / "sequencer.vvp")))
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(launch.TABLE.parent), "-s", "sequencer_cosim",
+                    "-o", str(folder / "sequencer.vvp"), str(SEQUENCER), str(WRAPPER)], check=True)
+    done = subprocess.run(["ngspice", "-b", str(CASE)], cwd=folder, capture_output=True, text=True, timeout=300)
+    return done.stdout + done.stderr
+
+
+class Wrapper(unittest.TestCase):
+    """The launch from CLK_B to GO_DAC in ngspice, the bridges included, at each corner."""
+
+    def floor_ns(self):
+        text = WRAPPER.read_text()
+        return sum(float(re.search(rf"parameter real {name} = ([0-9.]+)", text)[1])
+                   for name in ("COSIM_DELAY_NS", "BRIDGE_NS"))
+
+    def test_each_corner_applies_its_own_launch(self):
+        entries = table_entries(launch.TABLE.read_text())
+        corners = launch.corners(launch.LIMITS.read_text())
+        for process in launch.PROCESSES:
+            with tempfile.TemporaryDirectory() as folder:
+                log = corner_deck(Path(folder), f"mos_{process}", corners[process]["vdd"], corners[process]["temp"])
+            for kind, name in (("FAST", "fast"), ("LOW", "low")):
+                applied = max(entries[(kind, process.upper())], self.floor_ns())
+                printed = re.search(rf"corner {process}, {name} range, launch ([0-9.]+) ns, applied ([0-9.]+) ns", log)
+                measured = re.search(rf"(?m)^seq_{name}_ps = ([0-9.]+)$", log)
+                self.assertTrue(printed and measured, log[-2000:])
+                print(f"{process} {name}: table {entries[(kind, process.upper())]:.3f} ns, "
+                      f"applied {printed[2]} ns, measured {float(measured[1]) / 1e3:.3f} ns")
+                self.assertAlmostEqual(float(printed[2]), applied, places=3)
+                # ngspice sees the bridge's edge only at its next time point
+                self.assertLess(abs(float(measured[1]) / 1e3 - applied), 0.02)
+
+    def test_unknown_models_stop_the_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            log = corner_deck(Path(folder), "mos_tt_stat", 1.2, 27)
+        self.assertRegex(log, r"(?m)^FATAL: .*corner bits 00000 name no corner")
+        self.assertNotIn("sequencer_cosim: corner tt", log)
 
 
 if __name__ == "__main__":
