@@ -10,8 +10,8 @@ localparam real LAUNCH_FAST_SF_NS = 0.396;  // sf_cold: Liberty slow_1p08V_125C,
 localparam real LAUNCH_FAST_FS_NS = 0.396;  // fs_hot: Liberty slow_1p08V_125C, rise (0.297 in ngspice at fs, 1.08 V, 85 C, rise)
 
 // Low-voltage range, ngspice on the kit's cell netlists
-localparam real LAUNCH_LOW_TT_NS = 0.484;  // tt: ngspice at tt, 0.9 V, 27 C, rise
+localparam real LAUNCH_LOW_TT_NS = 0.499;  // tt: ngspice at tt, 0.9 V, 0 C, rise
 localparam real LAUNCH_LOW_SS_NS = 0.885;  // ss_cold: ngspice at ss, 0.85 V, 0 C, rise
-localparam real LAUNCH_LOW_FF_NS = 0.292;  // ff_hot: ngspice at ff, 0.95 V, 85 C, rise
+localparam real LAUNCH_LOW_FF_NS = 0.311;  // ff_hot: ngspice at ff, 0.95 V, 0 C, rise
 localparam real LAUNCH_LOW_SF_NS = 0.576;  // sf_cold: ngspice at sf, 0.85 V, 0 C, rise
-localparam real LAUNCH_LOW_FS_NS = 0.562;  // fs_hot: ngspice at fs, 0.85 V, 85 C, rise
+localparam real LAUNCH_LOW_FS_NS = 0.646;  // fs_hot: ngspice at fs, 0.85 V, 0 C, rise

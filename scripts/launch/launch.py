@@ -14,6 +14,9 @@ CELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MODELS = KIT / "libs.tech/ngspice/models/cornerMOSlv.lib"
 OSDI = KIT / "libs.tech/ngspice/osdi"
 DECK = Path(__file__).resolve().parent / "launch_low.sp"
+
+# Temperatures at which the access rows run every corner
+ROW_TEMPERATURES = (0.0, 85.0)
 LIMITS = ROOT / "signoff/sram64x4.limits.toml"
 TABLE = ROOT / "bench/cosim/launch_table.svh"
 
@@ -253,12 +256,17 @@ def main():
         row["fast_source"] = (f"Liberty {name}, {edge} ({check_ps / 1e3:.3f} in ngspice at {process}, "
                               f"{corner['vdd']:g} V, {corner['temp']:g} C, {check_edge})")
 
-        # Simulate the low range at the corner
-        print(f"{corner['name']}, low range: ngspice at {process}, {corner['vdd_low']:g} V, "
-              f"{corner['temp']:g} C", flush=True)
-        edge, row["low_ps"] = worst(simulate(run_root / f"{corner['name']}_low", process,
-                                             corner["vdd_low"], corner["temp"]))
-        row["low_source"] = f"ngspice at {process}, {corner['vdd_low']:g} V, {corner['temp']:g} C, {edge}"
+        # Simulate the low range at the corner's process and supply
+        # The access rows run every corner at 0 and 85 C, so take the slower of the two.
+        runs = {}
+        for celsius in ROW_TEMPERATURES:
+            print(f"{corner['name']}, low range: ngspice at {process}, {corner['vdd_low']:g} V, {celsius:g} C",
+                  flush=True)
+            edge, picoseconds = worst(simulate(run_root / f"{corner['name']}_low_{celsius:g}", process,
+                                               corner["vdd_low"], celsius))
+            runs[(celsius, edge)] = picoseconds
+        (celsius, edge), row["low_ps"] = worst(runs)
+        row["low_source"] = f"ngspice at {process}, {corner['vdd_low']:g} V, {celsius:g} C, {edge}"
         rows.append(row)
         print(f"  launch_fast_ps = {row['fast_ps']:.0f}, launch_low_ps = {row['low_ps']:.0f}", flush=True)
 
