@@ -27,6 +27,71 @@ XPV VVSS WL VDDA VDDA sg13_lv_pmos w=1u l=0.13u
 XNV VVSS WL FOOT VSS sg13_lv_nmos w=12u l=0.13u ng=12
 .ends rd_row
 
+* Enable, footer gate and write delay, shared by the 16 rows and RWL
+.subckt row_control GO WRITE STOP EN FOOT VDD VSS
+
+* GO, STOP and WRITE inputs
+* one small gate on each input keeps the sequencer buffer edge fast
+XPGON GON GO VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XNGON GON GO VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPGOT GOT GON VDD VDD sg13_lv_pmos w=3u l=0.13u
+XNGOT GOT GON VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPSTOPN STOPN STOP VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XNSTOPN STOPN STOP VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPREAD READ WRITE VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XNREAD READ WRITE VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+
+* footer gate, on for the whole access
+* Take it from D1 to keep GOT light. Two stages are sized for the 30 um gate.
+XPFGN FOOTGN D1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XNFGN FOOTGN D1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPFG FOOTG FOOTGN VDD VDD sg13_lv_pmos w=4u l=0.13u
+XNFG FOOTG FOOTGN VSS VSS sg13_lv_nmos w=2u l=0.13u
+XNF FOOT FOOTG VSS VSS sg13_lv_nmos w=30u l=0.13u ng=30
+
+* write delay
+* Eight minimum inverters and a NOR2 set WL at least 100 ps after WLA and WLB
+* at ff 1.32 V 85 C. They track the write driver across corners because both
+* are plain gate chains. The NOR2 also takes D2, so GODLY falls four stages
+* after GO and a short GO low time cannot leave it high into the next write.
+XPD1 D1 GON VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XND1 D1 GON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPD2 D2 D1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XND2 D2 D1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPD3 D3 D2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XND3 D3 D2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPD4 D4 D3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XND4 D4 D3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPD5 D5 D4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XND5 D5 D4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPD6 D6 D5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XND6 D6 D5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPD7 D7 D6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XND7 D7 D6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPD8 D8 D7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XND8 D8 D7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPD9A GODLY D8 D9 VDD sg13_lv_pmos w=1.2u l=0.13u
+XPD9B D9 D2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XND9A GODLY D8 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XND9B GODLY D2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* enable, GO and not STOP, and in a write also the delayed GO
+* In a read EN rises four stages after GO, one more than the predecode needs.
+* READ falls one stage ahead of GOT, so a write never opens the read path.
+* EN drives 17 row gates and is skewed toward its rising edge. The 3 um
+* pull-ups end WL at once on GO low or STOP high.
+XPENA ENN GOT VDD VDD sg13_lv_pmos w=3u l=0.13u
+XPENB ENN STOPN VDD VDD sg13_lv_pmos w=3u l=0.13u
+XPENC ENN READ ENP VDD sg13_lv_pmos w=2.0u l=0.13u
+XPEND ENP GODLY VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XNENA ENN GOT ENS VSS sg13_lv_nmos w=4u l=0.13u
+XNENB ENS STOPN ENT VSS sg13_lv_nmos w=4u l=0.13u
+XNENC ENT READ VSS VSS sg13_lv_nmos w=4u l=0.13u
+XNEND ENT GODLY VSS VSS sg13_lv_nmos w=2.0u l=0.13u
+XPEN EN ENN VDD VDD sg13_lv_pmos w=12u l=0.13u
+XNEN EN ENN VSS VSS sg13_lv_nmos w=4u l=0.13u
+.ends row_control
+
 
 .subckt row_decoder RA0 RA1 RA2 RA3 GO WRITE STOP
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
@@ -89,66 +154,8 @@ XPPB3B PB3 RAB2 PB3S VDD sg13_lv_pmos w=3u l=0.13u
 XNPB3A PB3 RAB3 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XNPB3B PB3 RAB2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
-* GO, STOP and WRITE inputs
-* one small gate on each input keeps the sequencer buffer edge fast
-XPGON GON GO VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XNGON GON GO VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-XPGOT GOT GON VDD VDD sg13_lv_pmos w=3u l=0.13u
-XNGOT GOT GON VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XPSTOPN STOPN STOP VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XNSTOPN STOPN STOP VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-XPREAD READ WRITE VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XNREAD READ WRITE VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-
-* footer gate, on for the whole access
-* Take it from D1 to keep GOT light. Two stages are sized for the 30 um gate.
-XPFGN FOOTGN D1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XNFGN FOOTGN D1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XPFG FOOTG FOOTGN VDD VDD sg13_lv_pmos w=4u l=0.13u
-XNFG FOOTG FOOTGN VSS VSS sg13_lv_nmos w=2u l=0.13u
-XNF FOOT FOOTG VSS VSS sg13_lv_nmos w=30u l=0.13u ng=30
-
-* write delay
-* Eight minimum inverters and a NOR2 set WL at least 100 ps after WLA and WLB
-* at ff 1.32 V 85 C. They track the write driver across corners because both
-* are plain gate chains. The NOR2 also takes D2, so GODLY falls four stages
-* after GO and a short GO low time cannot leave it high into the next write.
-XPD1 D1 GON VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XND1 D1 GON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPD2 D2 D1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XND2 D2 D1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPD3 D3 D2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XND3 D3 D2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPD4 D4 D3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XND4 D4 D3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPD5 D5 D4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XND5 D5 D4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPD6 D6 D5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XND6 D6 D5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPD7 D7 D6 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XND7 D7 D6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPD8 D8 D7 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XND8 D8 D7 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPD9A GODLY D8 D9 VDD sg13_lv_pmos w=1.2u l=0.13u
-XPD9B D9 D2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XND9A GODLY D8 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XND9B GODLY D2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-
-* enable, GO and not STOP, and in a write also the delayed GO
-* In a read EN rises four stages after GO, one more than the predecode needs.
-* READ falls one stage ahead of GOT, so a write never opens the read path.
-* EN drives 17 row gates and is skewed toward its rising edge. The 3 um
-* pull-ups end WL at once on GO low or STOP high.
-XPENA ENN GOT VDD VDD sg13_lv_pmos w=3u l=0.13u
-XPENB ENN STOPN VDD VDD sg13_lv_pmos w=3u l=0.13u
-XPENC ENN READ ENP VDD sg13_lv_pmos w=2.0u l=0.13u
-XPEND ENP GODLY VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XNENA ENN GOT ENS VSS sg13_lv_nmos w=4u l=0.13u
-XNENB ENS STOPN ENT VSS sg13_lv_nmos w=4u l=0.13u
-XNENC ENT READ VSS VSS sg13_lv_nmos w=4u l=0.13u
-XNEND ENT GODLY VSS VSS sg13_lv_nmos w=2.0u l=0.13u
-XPEN EN ENN VDD VDD sg13_lv_pmos w=12u l=0.13u
-XNEN EN ENN VSS VSS sg13_lv_nmos w=4u l=0.13u
+* GO, STOP and WRITE gating, footer and enable
+Xcontrol GO WRITE STOP EN FOOT VDD VSS row_control
 
 * rows, row r = 4 * PB + PA
 X0 EN PA0 PB0 WL0 VVSS0 FOOT VDDA VDD VSS rd_row

@@ -71,12 +71,8 @@ XPB WLB WLBN VDD VDD sg13_lv_pmos w=2u l=0.13u
 XNB WLB WLBN VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 .ends wd_column
 
-
-.subckt write_driver COL0 COL1 COL2 COL3 DIN0 DIN1 DIN2 DIN3 WRITE GO RWL
-+ WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
-+ WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
-+ RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
-+ VDD VSS
+* GO gating, word-line gate and drive release, shared by the 16 columns
+.subckt write_control GO RWL OK GOD VDD VSS
 
 * GO, inverted and delayed
 * GON drives the drive gate, the delay pair only clears the latch
@@ -139,6 +135,17 @@ XPED4 ED4 ED3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNED4 ED4 ED3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPED5 ENDD ED4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNED5 ENDD ED4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends write_control
+
+
+.subckt write_driver COL0 COL1 COL2 COL3 DIN0 DIN1 DIN2 DIN3 WRITE GO RWL
++ WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
++ WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
++ RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
++ VDD VSS
+
+* GO gating, word-line gate and drive release
+Xcontrol GO RWL OK GOD VDD VSS write_control
 
 * column selects and data bits
 XS0 GOD WRITE COL0 DRVN0 DRV0 ARM0 VDD VSS wd_select
