@@ -11,7 +11,7 @@ COSIM := build/cosim/sequencer.vvp
 COSIM_SOURCES := rtl/sram_sequencer.sv bench/cosim/sequencer_cosim.sv
 LAUNCH_TABLE := bench/cosim/launch_table.svh
 
-.PHONY: all pattern build layout rules pictures benches launch cycle lock test unit signoff sim clean
+.PHONY: all pattern build layout rules pictures benches launch cycle crossings lock test unit signoff sim clean
 
 # Default: the typical functional pattern on the whole macro
 all: pattern
@@ -41,6 +41,10 @@ pictures: $(LAYOUT)
 # Minimum clock period of each range, bisected at ss_cold (not run in CI)
 cycle: build
 	$(PYTHON) scripts/cycle.py
+
+# Block benches at the crossings of the ranges outside the corners (not run in CI)
+crossings: build
+	$(PYTHON) scripts/crossings.py
 
 # Retype the whole-macro decks after a change to their generator
 benches:

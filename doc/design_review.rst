@@ -86,8 +86,8 @@ Second review
    * - S2
      - The rows on the extracted array run on the schematic array, because nothing puts the extraction into sram_core.
      - High
-     - The array is drawn and passes DRC, LVS and its own hold-current row in signoff/sram_array.toml, but the whole macro still simulates the schematic array with estimated wires. Every figure of those rows is reported as a schematic figure until then.
-     - Listed in signoff/pending (sram_array_layout).
+     - signoff/sram64x4.toml gives sram_array its layout, so every whole-macro bench simulates the array as Magic extracts it (capacitance only) with the schematic periphery, and sram_core.sp no longer carries the estimated array wires. scripts/gen_array.py flattens the schematic array so that its inner nets have the extracted names (xr0c0_q), and a preload or probe that misses a net is an ngspice error that voids the run.
+     - Every whole-macro row in CI. doc/notes/drawn_array_energy_access.rst gives the first runs on the drawn array and the repairs they needed.
    * - S3
      - An asynchronous reset in the middle of a write cleared the address with GO, so another row's WL could pulse while WLA was still high, and the precharge could return while WLA was high.
      - High
@@ -96,8 +96,8 @@ Second review
    * - S4
      - Substrate ties only along the array edges leave the middle of a 60 um array about 30 um from a tie, beyond the 20 um latch-up rule.
      - Medium
-     - Not built yet. The layout is to place tie strips inside the array at a spacing that keeps every N+ area within 20 um, the replica column included, and the project's rule script is to fail on a violation.
-     - Listed in signoff/pending (sram_array_layout).
+     - Every row of the drawn array, replica column included, carries a substrate tie strip under VSS and a well tie strip under VDDA. layout/measure_rules.py measures the farthest N+ point from a substrate tie and fails above 20 um.
+     - signoff's DRC on the array, and ``make rules`` in ``make test``, which printed 0.85 um.
 
 Review of the whole macro at typical
 ------------------------------------
@@ -115,7 +115,7 @@ Review of the whole macro at typical
      - DONE fell with GO while the timer's SAE and precharge chains were still resetting, so an edge just after DONE fell got DONE back within four gates. An edge while GO was high reloaded the controls under the running access.
      - High
      - DONE is PCH_D with the replica detector and RWL at rest, and PCH_D is the last chain to reset, so DONE stays high until the timer is at rest. The sequencer takes an edge only while GO and DONE are both low and ignores a busy edge whole (doc/notes/done_before_rest.rst).
-     - pattern and access benches at every corner in CI. The minimum clock period and CLK low time are not characterised yet and are listed in signoff/pending (minimum_cycle), because they are to be found on the extracted array.
+     - pattern and access benches at every corner in CI, at the published periods. ``make cycle`` bisected the period on the extracted array at ss_cold to 8.75 ns (fast range) and 19.0 ns (low range), each confirmed at ff_hot, and the benches run at the published 10 ns and 21 ns (doc/timing.rst).
    * - R12
      - With WRITE 0.1 to 0.15 ns behind GO the read path opened and the write was lost. RA 0.2 ns late pulsed the old row's word line.
      - Medium
@@ -124,13 +124,13 @@ Review of the whole macro at typical
    * - R13
      - The launch delay is one constant a range, taken at the slow corner.
      - Medium
-     - Not built yet. The d_cosim wrapper still adds the slow-corner launch at every corner, which makes the typical and fast access figures pessimistic.
-     - Listed in signoff/pending (launch_per_corner).
+     - The wrapper reads a launch for each corner and range from bench/cosim/launch_table.svh, which ``make launch`` writes: the kit's typical, slow and fast Liberty in the fast range (slow for sf and fs), and ngspice runs of the kit's cells at each corner's process and low supply, the slower of 0 and 85 C, in the low range. The deck finds its corner from the kit's model parameters. The buffers that the deck simulates are no longer in the launch (doc/notes/launch_per_corner.rst). A launch under 315 ps is applied as 315 ps, because the d_cosim delay may not be shorter than the bench's time step, so the fast-range launch at tt and ff_hot stays pessimistic by 54 and 139 ps.
+     - access benches at every corner; tests/test_launch.py and tests/cases/launch_seq.sp.
    * - R14
      - Read energy has 10% margin on estimated wiring.
      - Medium
-     - Not built yet: the array is not drawn, so no extracted wiring exists.
-     - Listed in signoff/pending (sram_array_layout).
+     - The drawn cell came out at 7.65 by 3.45 um, against the planned 3.4 by 2.0 um, and the first run on the extracted array gave 2.71 pJ and 4.02 ns at ss_cold, 85 C. The replica column moved beside the row decoder, so RWL and STOP stay short, and the decoder's shared enable and footer were trimmed (doc/notes/drawn_array_energy_access.rst). The RBL swing was not cut, because the mismatch rows need replica_ratio near 2. The cell itself was not shrunk.
+     - energy and access benches on the extracted array (README results).
    * - R15
      - Simulation cost left no room for the rest of the specification.
      - High

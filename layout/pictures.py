@@ -7,9 +7,9 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# Corner of the array: the last real column and the replica column, two rows
+# Corner of the array: the replica column and the first real column, two rows
 # with the substrate tie strip between them and the well tie strips above and below
-CORNER_UM = (113.5, -0.9, 130.95, 7.3)
+CORNER_UM = (-0.5, -0.9, 16.95, 7.3)
 PICTURES = [
     ("layout_bitcell.png", "bitcell", None, 760, 400),
     ("layout_array_corner.png", "sram_array", CORNER_UM, 960, 480),

@@ -1,30 +1,33 @@
 * Row decoder and word-line drivers
 
 * Row gate and word-line driver, shared by the 16 rows and RWL
-* A WL carries 16 cells, 12 fF of wire and the VVSS driver gates, about 45 fF.
+* A WL carries 16 cells, 19 fF of drawn wire and the VVSS driver gates, about 50 fF.
 * The gate and driver are skewed toward the rising WL, which sets the read
 * access. EN is next to the output because it arrives last. PA and PB change
-* only while EN is low, so their pull-ups are small.
+* only while EN is low, so their pull-ups are small. The 1.6 um stack drives
+* the 9 um driver gate; a wider one mostly loads EN, which 17 rows share.
 .subckt rd_wl EN PA PB WL VDD VSS
 XPA WLN EN VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XPB WLN PA VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XPC WLN PB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XNA WLN EN S1 VSS sg13_lv_nmos w=2.4u l=0.13u
-XNB S1 PA S2 VSS sg13_lv_nmos w=2.4u l=0.13u
-XNC S2 PB VSS VSS sg13_lv_nmos w=2.4u l=0.13u
+XNA WLN EN S1 VSS sg13_lv_nmos w=1.6u l=0.13u
+XNB S1 PA S2 VSS sg13_lv_nmos w=1.6u l=0.13u
+XNC S2 PB VSS VSS sg13_lv_nmos w=1.6u l=0.13u
 XPW WL WLN VDD VDD sg13_lv_pmos w=6u l=0.13u
 XNW WL WLN VSS VSS sg13_lv_nmos w=3u l=0.13u
 .ends rd_wl
 
 * One row: word line and VVSS driver over the shared footer
-* The 12 um pull-down and the 30 um footer, about 80 ohm in series, hold VVSS
-* under 100 mV at ff 1.32 V with 16 cells reading. Draw it as 1 um fingers,
-* because a wide single finger leaks three times as much per micron.
+* The 8 um pull-down and the 20 um footer, about 120 ohm in series, carry the
+* read current of 16 cells. A wider pair cost read energy on the footer gate
+* and the word line, and VVSS only slows the read buffers, which the replica
+* column tracks with margin. Draw it as 1 um fingers, because a wide single
+* finger leaks three times as much per micron.
 * The 1 um pull-up on VDDA restores VVSS during the precharge.
 .subckt rd_row EN PA PB WL VVSS FOOT VDDA VDD VSS
 XWL EN PA PB WL VDD VSS rd_wl
 XPV VVSS WL VDDA VDDA sg13_lv_pmos w=1u l=0.13u
-XNV VVSS WL FOOT VSS sg13_lv_nmos w=12u l=0.13u ng=12
+XNV VVSS WL FOOT VSS sg13_lv_nmos w=8u l=0.13u ng=8
 .ends rd_row
 
 * Enable, footer gate and write delay, shared by the 16 rows and RWL
@@ -42,12 +45,12 @@ XPREAD READ WRITE VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XNREAD READ WRITE VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * footer gate, on for the whole access
-* Take it from D1 to keep GOT light. Two stages are sized for the 30 um gate.
+* Take it from D1 to keep GOT light. Two stages are sized for the 20 um gate.
 XPFGN FOOTGN D1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XNFGN FOOTGN D1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XPFG FOOTG FOOTGN VDD VDD sg13_lv_pmos w=4u l=0.13u
-XNFG FOOTG FOOTGN VSS VSS sg13_lv_nmos w=2u l=0.13u
-XNF FOOT FOOTG VSS VSS sg13_lv_nmos w=30u l=0.13u ng=30
+XPFG FOOTG FOOTGN VDD VDD sg13_lv_pmos w=3u l=0.13u
+XNFG FOOTG FOOTGN VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XNF FOOT FOOTG VSS VSS sg13_lv_nmos w=20u l=0.13u ng=20
 
 * write delay
 * Eight minimum inverters and a NOR2 set WL at least 100 ps after WLA and WLB
@@ -88,8 +91,8 @@ XNENA ENN GOT ENS VSS sg13_lv_nmos w=4u l=0.13u
 XNENB ENS STOPN ENT VSS sg13_lv_nmos w=4u l=0.13u
 XNENC ENT READ VSS VSS sg13_lv_nmos w=4u l=0.13u
 XNEND ENT GODLY VSS VSS sg13_lv_nmos w=2.0u l=0.13u
-XPEN EN ENN VDD VDD sg13_lv_pmos w=12u l=0.13u
-XNEN EN ENN VSS VSS sg13_lv_nmos w=4u l=0.13u
+XPEN EN ENN VDD VDD sg13_lv_pmos w=8u l=0.13u
+XNEN EN ENN VSS VSS sg13_lv_nmos w=2.7u l=0.13u
 .ends row_control
 
 

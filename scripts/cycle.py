@@ -10,11 +10,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import gen_benches  # noqa: E402
 
-# Bisection bounds and resolution in ns: the fast bound is the published 10 ns
-# period, the low one 30 ns, and both are known to pass
-SEARCH = {"fast": (4.0, 10.0, 0.25), "low": (10.0, 30.0, 0.5)}
+# Bisection bounds and resolution in ns: the upper bounds are the 10 ns and
+# 30 ns periods that every corner passes, and 6 ns is below the fast range's
+# busy time at ss
+SEARCH = {"fast": (6.0, 10.0, 0.25), "low": (10.0, 30.0, 0.5)}
 CORNER = "ss_cold"
 CONFIRM = "ff_hot"
+TEMPERATURES = "0,85"
 JOBS = 2
 
 
@@ -30,14 +32,13 @@ def deck(range_name, period_ns):
     return text.replace(".include sram64x4_tb.inc", ".include ../../bench/sram64x4_tb.inc")
 
 
-def configuration(folder, benches):
+def configuration(folder, name):
     """A sign-off configuration with the project's corners, cells and these benches."""
     own = (ROOT / "signoff" / "sram64x4.toml").read_text()
     head = own[:own.index("# Whole macro")]
     lines = [head.rstrip(), ""]
-    for name in benches:
-        lines += ["[[bench]]", f'name = "{name}"', f'deck = "{(folder / name).relative_to(ROOT)}.sp"', ""]
-    path = folder / "cycle.toml"
+    lines += ["[[bench]]", f'name = "{name}"', f'deck = "{(folder / name).relative_to(ROOT)}.sp"', ""]
+    path = folder / f"{name}.toml"
     path.write_text("\n".join(lines))
     return path
 
@@ -46,11 +47,11 @@ def run(folder, range_name, period_ns, corner):
     """Run the access bench at one period and corner; True when every read held."""
     name = f"access_{range_name}_{period_ns:.2f}".replace(".", "p")
     (folder / f"{name}.sp").write_text(deck(range_name, period_ns))
-    config = configuration(folder, [name])
+    config = configuration(folder, name)
     out = folder / "runs" / f"{name}_{corner}"
     print(f"{range_name} range, {period_ns:.2f} ns, {corner}: running", flush=True)
     result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), name, "--corner", corner,
-                             "-j", str(JOBS), "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+                             "--at", f"temp={TEMPERATURES}", "-j", str(JOBS), "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}_{corner}.log").write_text(log)
     runs = [line for line in log.splitlines() if line.startswith(f"{name} {corner}")]

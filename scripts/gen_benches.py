@@ -7,9 +7,10 @@ from pathlib import Path
 ROWS, COLUMNS = 16, 16
 # Words of unequal bits, so swapped data bits or column selects show up
 WORDS = (0b0011, 0b0101, 0b1100, 0b1010)
+# Published minimum clock periods: make cycle's minimum at ss_cold with 10 % added (doc/timing.rst)
 RANGES = {
     "fast": {"supply": "vdd", "mode": 0, "period_ns": 10.0, "tmax_ps": 300},
-    "low": {"supply": "vdd_low", "mode": 1, "period_ns": 30.0, "tmax_ps": 300},
+    "low": {"supply": "vdd_low", "mode": 1, "period_ns": 21.0, "tmax_ps": 300},
 }
 # Trapezoidal integration moved access, energy and standby figures by under 1 % against gear, and write_ratio by 1.1 %
 # (doc/notes/trapezoidal_integration.rst)

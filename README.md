@@ -83,11 +83,11 @@ The whole `.ci/run` took 3,905 s (65 minutes) on 8 cores, within the 90 minutes 
 
 ### Wire loads
 
-The schematic carries estimated wire capacitance at 0.2 fF/um, from a planned cell pitch of 3.4 um by 2.0 um: 11.6 fF on each WL and VVSS (58 um across 17 columns), 6.4 fF on each WLA, WLB, RBL, RWL and RBL_REP (32 um over 16 rows), and 11.6 fF on PRE_N, SAE and each COL line in the periphery.
+The array is simulated as extracted from its layout, with capacitance only. The periphery is schematic, and sram_core.sp adds estimated wire capacitance at 0.2 fF/um on the lines that run between the blocks along the drawn array (130.9 by 55.6 um): 26.2 fF on PRE_N, SAE, each COL line and GO_CORE, which cross the array's width, and 2 fF on RWL and 4 fF on STOP, because the replica column and the timer sit beside the row decoder. Wires inside a periphery block are not estimated.
 
 ## Layout
 
-The bit-cell array and its replica column are drawn by one Magic script, layout/sram_array.tcl, from the kit's sg13_lv device generators (`make layout` writes build/layout/). Each cell has an nmos row and a pmos row, with every nmos and pmos pair in a column on one gate. WL and VVSS run across on Metal3, and WLA, WLB and RBL run down on Metal2. VSS and VDDA are Metal1 rails on the cell edges, shared by mirrored rows, and every row carries its own substrate tie strip under VSS and well tie strip under VDDA. The replica column sits on the right and keeps the real cell's devices, RBL and neighbours. Its RWL line takes the WLA track, and the row lines pass over it without contact.
+The bit-cell array and its replica column are drawn by one Magic script, layout/sram_array.tcl, from the kit's sg13_lv device generators (`make layout` writes build/layout/). Each cell has an nmos row and a pmos row, with every nmos and pmos pair in a column on one gate. WL and VVSS run across on Metal3, and WLA, WLB and RBL run down on Metal2. VSS and VDDA are Metal1 rails on the cell edges, shared by mirrored rows, and every row carries its own substrate tie strip under VSS and well tie strip under VDDA. The replica column sits on the left, beside the row decoder and the replica timer, and keeps the real cell's devices, RBL and neighbours. Its RWL line takes the WLA track, and the row lines pass over it without contact.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -98,7 +98,9 @@ The bit-cell array and its replica column are drawn by one Magic script, layout/
 
 signoff/sram_array.toml of kind analog gives the array's own verdict: zero DRC errors in the kit's KLayout deck, an LVS match of the bit cell, the replica cell and the array, and the hold-current row at tt, ss_cold and ff_hot. A planted fault that leaves out the via from MR1's drain to RBL must fail its LVS, and does.
 
-The cell is larger than the 3.4 um by 2.0 um that the schematic's wire estimates assume, so the drawn lines carry more capacitance than the estimates (19.4 fF against 11.6 fF on WL0 and 11.0 fF against 6.4 fF on RBL0). The whole-macro rows still run on the schematic array with the estimated wires, which is listed in signoff/pending.
+signoff/sram64x4.toml gives the array the same layout, so every whole-macro bench simulates the extracted array. scripts/gen_array.py types the schematic array out flat, with each cell's inner nets named as the extraction names them (xr0c0_q for Q of row 0, column 0), so one bench probes both. A preload or probe that misses a net is an ngspice error, and signoff voids such a run.
+
+The cell is larger than the 3.4 um by 2.0 um that the periphery was first sized for, so the drawn lines carry more capacitance than planned (19.4 fF against 11.6 fF on WL0 and 11.0 fF against 6.4 fF on RBL0). doc/notes/drawn_array_energy_access.rst gives what this did to the read energy and the access, and how the periphery was changed.
 
 ### Rule figures
 
@@ -116,7 +118,7 @@ The figures are from `make rules` on the layout that `make layout` draws from th
 
 ### Pictures
 
-`make pictures` runs layout/pictures.py, which draws the bit cell (doc/layout_bitcell.png) and the bottom right corner of the array (doc/layout_array_corner.png) from build/layout/sram_array.gds with KLayout and the kit's layer colours. The corner shows the last real column, the replica column, the substrate tie strips under VSS and the well tie strip under VDDA. CI does not run it, so rerun it after a change to the layout and commit the pictures.
+`make pictures` runs layout/pictures.py, which draws the bit cell (doc/layout_bitcell.png) and the bottom left corner of the array (doc/layout_array_corner.png) from build/layout/sram_array.gds with KLayout and the kit's layer colours. The corner shows the replica column, the first real column, the substrate tie strips under VSS and the well tie strip under VDDA. CI does not run it, so rerun it after a change to the layout and commit the pictures.
 
 ![Bit cell](doc/layout_bitcell.png)
 
@@ -139,7 +141,12 @@ make test     # unit tests and the whole sign-off, as CI runs them
 
 Each access runs from one rising CLK edge to DONE. The sequencer raises GO, the replica timer raises DONE once the precharge has restored the bitlines, and the sequencer then drops GO. DONE stays high until every chain of the timer is back at rest. The macro is ready for the next access when GO and DONE are both low, and a rising CLK edge that comes while it is busy is ignored whole: no input is sampled and no register changes.
 
-The benches run the fast range with a 10 ns clock and the low-voltage range with a 30 ns clock. The minimum clock period and the minimum CLK low time of each range are not characterised yet. They are to be measured on the extracted array and are listed in signoff/pending. At 8 ns, a write followed by a read at ss_cold, 1.08 V and 85 C lost the read, because its edge came while DONE was still high (access_fast, signoff sim on the schematic).
+| Range | Minimum clock period | Minimum CLK low time | Measured minimum at ss_cold |
+|---|---|---|---|
+| Fast (1.08 to 1.32 V) | 10 ns | 5 ns | 8.75 ns |
+| Low-voltage (0.85 to 0.95 V) | 21 ns | 10.5 ns | 19.0 ns |
+
+`make cycle` bisects the clock period of each range with the access bench at ss_cold, at 0 and 85 C, on the extracted array, and confirms the minimum at ff_hot (doc/timing.rst lists every step). The published period adds at least 10 % to the measured minimum, and every whole-macro bench runs at it. The clock keeps a 50 % duty cycle, so the CLK low time is half the period; other duty cycles are not characterised. An edge that comes before the macro is ready is ignored, so a clock faster than the minimum loses accesses.
 
 Read access is timed from CLK at the macro pin crossing half the supply to the last Q bit crossing half the supply. Q changes only while SAE is high in a read and holds its value through writes and idle cycles.
 
@@ -149,14 +156,19 @@ The write margin (wm) is VDD minus the WLA level at which the cell flips during 
 
 ## Sequencer launch delay
 
-The sequencer runs in Icarus through ngspice's d_cosim in the whole-macro benches, so its launch (CLK to GO and the other controls) is the one delay of an access that is not simulated as transistors. The wrapper in bench/cosim adds it to every output change, and `make launch` measures it again.
+The sequencer runs in Icarus through ngspice's d_cosim in the whole-macro benches, so its launch (CLK to GO and the other controls) is the one delay of an access that is not simulated as transistors. The wrapper in bench/cosim takes the launch of the corner and range that the deck runs at from bench/cosim/launch_table.svh, which `make launch` writes. An entry is the kit flip-flop sg13g2_dfrbp_1 from CLK to Q into one sg13g2_buf_1 input and 5 fF of wire. The buffers on the pins and on the sequencer's outputs are simulated in the deck and are not in the table.
 
-| Range | Launch | Path and source |
-|---|---|---|
-| Fast | 491 ps | sg13g2_dfrbp_1 CLK to Q plus one sg13g2_buf_1, rising output, from the kit's Liberty sg13g2_stdcell_slow_1p08V_125C (100 ps CLK slew, 7.1 fF on each output) |
-| Low | 1083 ps | The same path simulated in ngspice from the kit's cell netlists at ss, 0.85 V and 0 C (the worse of 0 and 85 C), rising output |
+| Corner | Fast range (ns) | Source | Low range (ns) | Source |
+|---|---|---|---|---|
+| tt | 0.261, applied as 0.315 | typical Liberty | 0.499 | ngspice, tt, 0.9 V, 0 C |
+| ss_cold | 0.396 | slow Liberty | 0.885 | ngspice, ss, 0.85 V, 0 C |
+| ff_hot | 0.176, applied as 0.315 | fast Liberty | 0.311 | ngspice, ff, 0.95 V, 0 C |
+| sf_cold | 0.396 | slow Liberty | 0.576 | ngspice, sf, 0.85 V, 0 C |
+| fs_hot | 0.396 | slow Liberty | 0.646 | ngspice, fs, 0.85 V, 0 C |
 
-A kit buffer sits on each d_cosim port, so the inputs load the pins and the controls reach the blocks with real edges. The buffers run from their own supply in the benches, and their current is not counted in the read energy.
+The kit has no skewed Liberty, so sf and fs take the slow one. The low range takes the slower of 0 and 85 C, because the access rows run every corner at both. No launch can be shorter than the d_cosim delay (300 ps) plus the bridges (15 ps), which must be at least the bench's time step, so the fast-range launch at tt and ff_hot is applied longer than the table and the access figures there are pessimistic. doc/notes/launch_per_corner.rst has the details.
+
+The buffers on the d_cosim ports run from their own supply in the benches, and their current is not counted in the read energy.
 
 ## Pins
 
