@@ -64,7 +64,7 @@ A run took 7,190 to 7,570 Newton iterations in three ngspice runs of the final d
 Results
 -------
 
-The figures below are from `signoff sim signoff/sram64x4.toml replica_margin --corner CORNER --samples 40`, on the schematic netlists, with each corner at its own temperature (tt and ss_cold ran without --samples, which gives the rows' 40 samples). Sigma is the sample standard deviation, as signoff computes it. Every row holds at every corner listed.
+The figures below are from `signoff sim signoff/sram64x4.toml replica_margin --corner CORNER --samples 40` (-j 1 at tt, ss_cold and sf_cold, -j 2 at fs_hot, -j 3 at ff_hot), on the schematic netlists, with each corner at its own temperature (tt and ss_cold ran without --samples, which gives the rows' 40 samples). Sigma is the sample standard deviation, as signoff computes it. Every row holds at every corner listed.
 
 =======  ==================  ====  =====  =====  ==============  ======
 Corner   Figure              Runs  Mean   Sigma  Mean - 3 sigma  Lowest
@@ -77,6 +77,10 @@ ss_cold  replica_ratio_fast  40    1.790  0.086  1.534           1.639
 ss_cold  replica_ratio_low   40    2.015  0.164  1.521           1.689
 ss_cold  write_ratio_fast    40    6.476  0.258  5.701           5.965
 ss_cold  write_ratio_low     40    7.856  0.523  6.288           6.741
+ff_hot   replica_ratio_fast  40    2.141  0.106  1.823           1.969
+ff_hot   replica_ratio_low   40    3.394  0.190  2.824           2.995
+ff_hot   write_ratio_fast    40    7.006  0.167  6.503           6.641
+ff_hot   write_ratio_low     40    9.872  0.326  8.894           9.152
 sf_cold  replica_ratio_fast  40    1.937  0.089  1.669           1.767
 sf_cold  replica_ratio_low   40    2.286  0.168  1.782           1.961
 sf_cold  write_ratio_fast    40    6.480  0.248  5.736           5.987
@@ -94,6 +98,7 @@ Corner   Runs  Mean (s)  Range (s)
 =======  ====  ========  ============
 tt       40    27.1      22.8 to 34.4
 ss_cold  40    28.4      22.8 to 35.0
+ff_hot   40    28.1      21.0 to 36.8
 sf_cold  40    25.8      21.4 to 32.9
 fs_hot   40    24.4      20.6 to 34.7
 =======  ====  ========  ============
