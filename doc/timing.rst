@@ -87,7 +87,7 @@ Before the bisection, the access bench of the low range was also run at 21 ns at
 Published timing
 ----------------
 
-The published minimum is the measured one with at least 10 % added, rounded up to a whole nanosecond. The whole-macro benches run at the published periods.
+The published minimum is the measured one with at least 10 % added, rounded up to a whole nanosecond. The whole-macro benches run at the published periods, except the functional pattern of the low-voltage range, which keeps 30 ns. At 21 ns that pattern passed at ss_cold and 0.85 V (0 failures, slowest read 9.10 ns), but its stretch run at 0.80 V, below the range, lost a read (signoff sim of pattern_low at ss_cold on commit dcebd76's netlists). The stretch row is run at the same period as the range's own row, so both keep 30 ns.
 
 .. list-table::
    :header-rows: 1

@@ -146,7 +146,7 @@ Each access runs from one rising CLK edge to DONE. The sequencer raises GO, the 
 | Fast (1.08 to 1.32 V) | 10 ns | 5 ns | 8.75 ns |
 | Low-voltage (0.85 to 0.95 V) | 21 ns | 10.5 ns | 19.0 ns |
 
-`make cycle` bisects the clock period of each range with the access bench at ss_cold, at 0 and 85 C, on the extracted array, and confirms the minimum at ff_hot (doc/timing.rst lists every step). The published period adds at least 10 % to the measured minimum, and every whole-macro bench runs at it. The clock keeps a 50 % duty cycle, so the CLK low time is half the period; other duty cycles are not characterised. An edge that comes before the macro is ready is ignored, so a clock faster than the minimum loses accesses.
+`make cycle` bisects the clock period of each range with the access bench at ss_cold, at 0 and 85 C, on the extracted array, and confirms the minimum at ff_hot (doc/timing.rst lists every step). The published period adds at least 10 % to the measured minimum, and every whole-macro bench runs at it, except the low range's functional pattern, which keeps 30 ns so that its 0.80 V stretch run (below the range) does not lose a read. The clock keeps a 50 % duty cycle, so the CLK low time is half the period; other duty cycles are not characterised. An edge that comes before the macro is ready is ignored, so a clock faster than the minimum loses accesses.
 
 Read access is timed from CLK at the macro pin crossing half the supply to the last Q bit crossing half the supply. Q changes only while SAE is high in a read and holds its value through writes and idle cycles.
 
