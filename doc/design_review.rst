@@ -81,8 +81,8 @@ Second review
    * - S1
      - replica_ratio and write_ratio are printed but held to no limit, and only nominal devices are simulated. A 3-sigma slow read stack, or an all-zero row lifting VVSS, can outlast a STOP that has 20 % margin nominally.
      - High
-     - The project's own rows hold both ratios to at least 1.2 in the access benches at every corner and at 0 and 85 C. The fast-range delay is set for about twice the nominal cell delay at ss 1.08 V, because a 40-sample run of one read stack gave mean plus 3 sigma at 1.27 times the mean at ss_cold. A signoff sim run of both access benches at every corner gave replica_ratio from 1.99 (ss_cold, 0 C, fast range) to 3.91, and write_ratio from 6.9 to 10.6, on nominal devices. A column-plus-replica bench with mismatch and an all-zero row is not built yet.
-     - Project rows replica_margin_* and write_time_margin_*. The mismatch bench is listed in signoff/pending.
+     - The project's own rows hold both ratios to at least 1.2 in the access benches at every corner and at 0 and 85 C. The fast-range delay is set for about twice the nominal cell delay at ss 1.08 V, because a 40-sample run of one read stack gave mean plus 3 sigma at 1.27 times the mean at ss_cold. A signoff sim run of both access benches at every corner gave replica_ratio from 1.99 (ss_cold, 0 C, fast range) to 3.91, and write_ratio from 6.9 to 10.6, on nominal devices. bench/replica_margin.sp adds mismatch: one real column beside the replica column, with the far row's VVSS loaded by 16 reading cells, 40 samples at every corner (doc/notes/replica_margin_bench.rst). On the drawn array's loads the lowest mean minus 3 sigma was 1.20 (replica_ratio_low, ss_cold), so the margin holds but has no room left.
+     - Project rows replica_margin_*, write_time_margin_* (nominal, whole macro) and replica_ratio_mismatch_*, write_ratio_mismatch_* (40 samples).
    * - S2
      - The rows on the extracted array run on the schematic array, because nothing puts the extraction into sram_core.
      - High

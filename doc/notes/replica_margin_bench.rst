@@ -103,6 +103,38 @@ sf_cold  40    25.8      21.4 to 32.9
 fs_hot   40    24.4      20.6 to 34.7
 =======  ====  ========  ============
 
+On the drawn array
+------------------
+
+The results above were taken with the planned array's wire loads (6.4 fF on each column line, 11.6 fF on each row line) and the row decoder before its trim for read energy. The bench now carries the drawn array's extracted line capacitance (WL15 19.4 fF, VVSS15 15.6 fF, WLA 15.1 fF, WLB 16.3 fF, RBL 11.0 fF, RWL 8.6 fF plus 2 fF of periphery, RBL_REP 9.75 fF), the periphery wires of sram_core.sp, and the trimmed decoder (8 um VVSS pull-downs and a 20 um footer, doc/notes/drawn_array_energy_access.rst). The heavier RBL and the weaker footer slow the real cell more than the replica, so every replica_ratio fell. The run was ``signoff sim signoff/sram64x4.toml replica_margin -j 6`` on the netlists of commit 7fee415, 40 samples at each corner at its own temperature:
+
+=======  ==================  =====  =====  ==============
+Corner   Figure              Mean   Sigma  Mean - 3 sigma
+=======  ==================  =====  =====  ==============
+tt       replica_ratio_fast  1.709  0.074  1.488
+tt       replica_ratio_low   2.193  0.133  1.794
+tt       write_ratio_fast    6.267  0.184  5.714
+tt       write_ratio_low     8.165  0.371  7.052
+ss_cold  replica_ratio_fast  1.465  0.073  1.245
+ss_cold  replica_ratio_low   1.621  0.139  1.202
+ss_cold  write_ratio_fast    6.043  0.246  5.304
+ss_cold  write_ratio_low     7.274  0.495  5.789
+ff_hot   replica_ratio_fast  1.728  0.081  1.484
+ff_hot   replica_ratio_low   2.695  0.159  2.217
+ff_hot   write_ratio_fast    6.432  0.149  5.985
+ff_hot   write_ratio_low     9.039  0.300  8.139
+sf_cold  replica_ratio_fast  1.570  0.077  1.339
+sf_cold  replica_ratio_low   1.820  0.141  1.396
+sf_cold  write_ratio_fast    6.022  0.235  5.316
+sf_cold  write_ratio_low     7.479  0.492  6.003
+fs_hot   replica_ratio_fast  1.571  0.080  1.331
+fs_hot   replica_ratio_low   2.228  0.140  1.807
+fs_hot   write_ratio_fast    6.157  0.166  5.658
+fs_hot   write_ratio_low     8.307  0.294  7.424
+=======  ==================  =====  =====  ==============
+
+Every row holds, but replica_ratio_low at ss_cold holds by 0.002. A run took 21.6 to 44.2 s of CPU. A longer replica delay (longer channels in the timer's delay stages) was tried in a 5-sample run and broke the bench's fixed GO timing in the low range, so it needs the bench's stimulus and the published low-range period to move with it. It was not pursued here.
+
 Running the bench
 -----------------
 
