@@ -6,22 +6,29 @@ VDD VDD 0 {vdd_low}
 VDDA VDDA 0 {vdd_low}
 
 * static inputs through kit buffers
+* Each buffer input carries 10 fF of wire. Without it, two mismatch samples
+* (ff_hot 33, fs_hot 32) stopped with a timestep too small on HIB.
 VHI HIS 0 {vdd_low}
 RHI HIS HIB 1k
+CHIB HIB 0 10f
 XBHI HI HIB VDD 0 sg13g2_buf_1
 VLO LOS 0 0
 RLO LOS LOB 1k
+CLOB LOB 0 10f
 XBLO LO LOB VDD 0 sg13g2_buf_1
 
 * GO, precharge off and write data: a write 0 at 4 ns, a write 1 at 18 ns
 VGO GOS 0 PULSE(0 {vdd_low} 4n 100p 100p 10n 14n 2)
 RGO GOS GOB 1k
+CGOB GOB 0 10f
 XBGO GO GOB VDD 0 sg13g2_buf_1
 VPRE PRES 0 PULSE(0 {vdd_low} 4n 100p 100p 12n 14n 2)
 RPRE PRES PREB 1k
+CPREB PREB 0 10f
 XBPRE PRE_N PREB VDD 0 sg13g2_buf_1
 VDIN DINS 0 PULSE(0 {vdd_low} 11n 100p 100p 14n 28n 1)
 RDIN DINS DINB 1k
+CDINB DINB 0 10f
 XBDIN DIN DINB VDD 0 sg13g2_buf_1
 
 * STOP, GO delayed by a gate chain and cleared with GO
