@@ -62,6 +62,8 @@ The project adds rows of its own on the same runs:
 | skew at ss_cold: RA, COL, DIN and WRITE behind GO, a write and two reads, every cell checked | 0 failures, skew at least 0.3 ns | 0 failures at a skew of 0.49 ns | met, extracted array |
 | Hold current of the drawn array alone, extracted, at tt, ss_cold and ff_hot (signoff/sram_array.toml) | at most 500 nA | 276 nA (ff_hot, 0.95 V) | met, extracted |
 
+Since that run, each buffer input of bench/halfselect.sp carries 10 fF (doc/notes/halfselect_timestep.rst). `signoff sim signoff/sram64x4.toml halfselect` at all five corners, 40 samples each, then gave 0 flips in all 200 runs on commit 512d9f4's netlists. The whole CI has not been run again on that commit.
+
 Three margins are thin. The read energy is 1 % under its limit, and the fast-range access at ss_cold and 85 C leaves 0.25 ns under 4 ns for the routed sequencer's launch, where 0.3 ns was aimed at. replica_ratio_low over mismatch at ss_cold holds 1.2 by 0.002 in the mismatch bench. doc/notes/drawn_array_energy_access.rst gives how the drawn array moved these figures and what was changed to meet them.
 
 At the tt corner the read access is 2.38 ns at 0 C and 2.55 ns at 85 C in the fast range, and 5.51 ns at both temperatures in the low range (access_fast and access_low, same CI run). The pattern runs at tt and 27 C gave 2.43 ns and 5.50 ns as their slowest reads. The standby bench also prints the current of the whole macro, VDD and VDDA together: 1,311 nA at ff_hot and 0.95 V. The crossings of the ranges that the corners leave out are in doc/crossings.rst (every run passed), and the minimum clock periods in doc/timing.rst.
