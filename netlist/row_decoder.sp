@@ -20,9 +20,10 @@ XNW WL WLN VSS VSS sg13_lv_nmos w=3u l=0.13u
 * One row: word line and VVSS driver over the shared footer
 * The 8 um pull-down and the 20 um footer, about 120 ohm in series, carry the
 * read current of 16 cells. A wider pair cost read energy on the footer gate
-* and the word line, and VVSS only slows the read buffers, which the replica
-* column tracks with margin. Draw it as 1 um fingers, because a wide single
-* finger leaks three times as much per micron.
+* and the word line. The higher VVSS slows only the real read buffers, because
+* the replica cells read to VSS, so it comes out of replica_ratio, which the
+* mismatch bench holds at 1.2 with all 16 cells reading. Draw it as 1 um
+* fingers, because a wide single finger leaks three times as much per micron.
 * The 1 um pull-up on VDDA restores VVSS during the precharge.
 .subckt rd_row EN PA PB WL VVSS FOOT VDDA VDD VSS
 XWL EN PA PB WL VDD VSS rd_wl

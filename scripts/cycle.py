@@ -22,18 +22,13 @@ JOBS = 2
 
 def deck(range_name, period_ns):
     """The access deck of one range at another clock period, with its includes from build/cycle."""
-    saved = gen_benches.RANGES[range_name]["period_ns"]
-    gen_benches.RANGES[range_name]["period_ns"] = period_ns
-    try:
-        text = gen_benches.access(range_name)
-    finally:
-        gen_benches.RANGES[range_name]["period_ns"] = saved
+    text = gen_benches.access(range_name, period_ns)
     text = text.replace(".include ../netlist/", ".include ../../netlist/")
     return text.replace(".include sram64x4_tb.inc", ".include ../../bench/sram64x4_tb.inc")
 
 
 def configuration(folder, name):
-    """A sign-off configuration with the project's corners, cells and these benches."""
+    """A sign-off configuration with the project's corners, cells and this bench."""
     own = (ROOT / "signoff" / "sram64x4.toml").read_text()
     head = own[:own.index("# Whole macro")]
     lines = [head.rstrip(), ""]

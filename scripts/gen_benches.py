@@ -245,11 +245,11 @@ def core(node):
     return f"xmacro.xcore.{node}"
 
 
-def access(range_name):
+def access(range_name, period_ns=None):
     """A write, a read of the other row at the same column select, a read of the written word."""
     setting = RANGES[range_name]
     supply = setting["supply"]
-    stimulus = Stimulus(setting["period_ns"], setting["mode"])
+    stimulus = Stimulus(period_ns or setting["period_ns"], setting["mode"])
     # Farthest row and column select; bits 1 and 3 keep 0, so their RBLs are driven low by the write
     row, select, data = 15, 3, 0b0101
     stimulus.access(True, row, select, data)
