@@ -11,7 +11,7 @@ How it was measured
 Results
 -------
 
-Every step that ``make cycle`` ran on this revision's netlists is listed, the failures too. A failing step lost a read, because the read's CLK edge came while the previous access was still resetting. The slowest access is the slower of the two reads; "none" means that no read of the run returned its data.
+Every step that ``make cycle`` ran on the netlists of commit dcebd76 (unchanged since, apart from comments) is listed, the failures too. A failing step lost a read, because the read's CLK edge came while the previous access was still resetting. The slowest access is the slower of the two reads; "none" means that no read of the run returned its data.
 
 .. list-table::
    :header-rows: 1
