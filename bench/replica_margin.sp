@@ -2,6 +2,17 @@ Replica margin of one column and the replica column
 .include ../netlist/row_decoder.sp
 .include ../netlist/write_driver.sp
 .include ../netlist/read_column.sp
+
+* The read port of the strapped replica cell (netlist/bitcell.sp): MR1 and MR2 on
+* RBL_REP, and the two write access devices on their shared node X. The cell's
+* other seven devices connect only to VDDA, VSS and their own VL and VR nodes, so
+* they carry no current into RBL_REP or X and are left out of this bench.
+.subckt replica_read RWL RBL VDDA VSS
+XMAL VSS  VSS X VSS sg13_lv_nmos w=0.15u l=0.13u
+XMAR VDDA VSS X VSS sg13_lv_nmos w=0.15u l=0.13u
+XMR1 RBL VDDA X   VSS sg13_lv_nmos w=0.30u l=0.13u
+XMR2 X   RWL  VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+.ends replica_read
 .option method=trap reltol=1e-3 chgtol=1e-16
 
 * step the supplies to the low range while GO is low
@@ -62,23 +73,23 @@ XC13 0 VDDA WLA WLB RBL VDDA 0 bitcell
 XC14 0 VDDA WLA WLB RBL VDDA 0 bitcell
 XC15 WL15 VVSS15 WLA WLB RBL VDDA 0 bitcell
 
-* place the replica column, rows 14 and 15 active
-XREP0 0 RBL_REP VDDA 0 bitcell_replica
-XREP1 0 RBL_REP VDDA 0 bitcell_replica
-XREP2 0 RBL_REP VDDA 0 bitcell_replica
-XREP3 0 RBL_REP VDDA 0 bitcell_replica
-XREP4 0 RBL_REP VDDA 0 bitcell_replica
-XREP5 0 RBL_REP VDDA 0 bitcell_replica
-XREP6 0 RBL_REP VDDA 0 bitcell_replica
-XREP7 0 RBL_REP VDDA 0 bitcell_replica
-XREP8 0 RBL_REP VDDA 0 bitcell_replica
-XREP9 0 RBL_REP VDDA 0 bitcell_replica
-XREP10 0 RBL_REP VDDA 0 bitcell_replica
-XREP11 0 RBL_REP VDDA 0 bitcell_replica
-XREP12 0 RBL_REP VDDA 0 bitcell_replica
-XREP13 0 RBL_REP VDDA 0 bitcell_replica
-XREP14 RWL RBL_REP VDDA 0 bitcell_replica
-XREP15 RWL RBL_REP VDDA 0 bitcell_replica
+* place the replica column, rows 14 and 15 active, as read ports
+XREP0 0 RBL_REP VDDA 0 replica_read
+XREP1 0 RBL_REP VDDA 0 replica_read
+XREP2 0 RBL_REP VDDA 0 replica_read
+XREP3 0 RBL_REP VDDA 0 replica_read
+XREP4 0 RBL_REP VDDA 0 replica_read
+XREP5 0 RBL_REP VDDA 0 replica_read
+XREP6 0 RBL_REP VDDA 0 replica_read
+XREP7 0 RBL_REP VDDA 0 replica_read
+XREP8 0 RBL_REP VDDA 0 replica_read
+XREP9 0 RBL_REP VDDA 0 replica_read
+XREP10 0 RBL_REP VDDA 0 replica_read
+XREP11 0 RBL_REP VDDA 0 replica_read
+XREP12 0 RBL_REP VDDA 0 replica_read
+XREP13 0 RBL_REP VDDA 0 replica_read
+XREP14 RWL RBL_REP VDDA 0 replica_read
+XREP15 RWL RBL_REP VDDA 0 replica_read
 
 * load VVSS15 with the other 15 cells of row 15, all reading
 * One 15-finger read stack stands for their read buffers, so their summed current
@@ -93,7 +104,7 @@ CRBL_ROW RBL_ROW 0 375f
 XLWP VDDA WL15 VDDA VDDA sg13_lv_pmos w=2.25u l=0.13u
 
 * build the write-driver slice
-XWC GO_CORE RWL OK GOD VDD 0 write_control
+XWC GO_CORE WRITE RWL OK GOD VDD 0 write_control
 XSEL GOD WRITE COL DRVN DRV ARM VDD 0 wd_select
 XDAT DIN DINB DINT VDD 0 wd_data
 XCOL DRVN DRV ARM OK DINT DINB WLA WLB RBL VDD 0 wd_column
@@ -131,7 +142,7 @@ CWRBL_REP RBL_REP 0 9.75f
 CWGO GO_CORE 0 26.2f
 CWSTOP STOP 0 4f
 CWPRE_N PRE_N 0 26.2f
-CWSAE SAE 0 32.2f
+CWSAE SAE 0 35.8f
 CWCOL COL 0 29.8f
 
 * preload the far cell with 1 and the other 15 with QB = 1

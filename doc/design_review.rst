@@ -129,7 +129,7 @@ Review of the whole macro at typical
    * - R14
      - Read energy has 10% margin on estimated wiring.
      - Medium
-     - The drawn cell came out at 7.65 by 3.45 um, against the planned 3.4 by 2.0 um, and the first run on the extracted array gave 2.71 pJ and 4.02 ns at ss_cold, 85 C. The replica column moved beside the row decoder, so RWL and STOP stay short, and the decoder's shared enable and footer were trimmed (doc/notes/drawn_array_energy_access.rst). The RBL swing was not cut, because the mismatch rows need replica_ratio near 2. The cell itself was not shrunk.
+     - The drawn cell came out at 7.65 by 3.45 um, against the planned 3.4 by 2.0 um, and the first run on the extracted array gave 2.71 pJ and 4.02 ns at ss_cold, 85 C. The replica column moved beside the row decoder, so RWL and STOP stay short, and the decoder's shared enable and footer were trimmed (doc/notes/drawn_array_energy_access.rst). The RBL swing was not cut, because the mismatch rows need replica_ratio near 2. That left 3.75 ns at ss_cold, 85 C, 0.25 ns under the limit against the 0.3 ns kept for the routed launch. The output latch then became a NAND set/reset pair with a two- and three-stage path from SAE to Q, the SAE driver grew, and the write driver's word-line gate OK now rises only in a write, which paid for the latch's energy (doc/notes/output_latch_access.rst). The cell itself was not shrunk.
      - energy and access benches on the extracted array (README results).
    * - R15
      - Simulation cost left no room for the rest of the specification.

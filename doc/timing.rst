@@ -106,3 +106,8 @@ The published minimum is the measured one with at least 10 % added, rounded up t
      - 10.5 ns
 
 These figures come from the schematic periphery with the extracted array and the sequencer in d_cosim with the launch of each corner. The routed sequencer's own delays are not in them yet.
+
+Netlists changed since the bisection
+------------------------------------
+
+The bisection above ran on commit dcebd76's netlists. Three changes came after it and were not bisected again (doc/notes/output_latch_access.rst, doc/notes/replica_margin_bench.rst): the output latch reaches Q two or three stages after SAE instead of four, with a larger SAE driver, which shortened the slowest fast-range access at ss_cold, 85 C, from 3.749 to 3.565 ns; the write driver's OK gate rises only in a write; and the timer's low-range delay holds a longer-channel stage, which lengthened the low-range access at ss_cold, 0 C, by about 0.27 ns (signoff sim of access_low). The access benches, which run at the published periods at every corner in CI, are the check that the published periods still hold; the README names that run.

@@ -10,7 +10,7 @@ XNS SO RBL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends rbl_sense
 
 * One output bit: NAND-NAND mux of four sense outputs, latch, Q driver
-.subckt read_bit SO0 SO1 SO2 SO3 COL0 COL1 COL2 COL3 SAE SAE_N Q VDD VSS
+.subckt read_bit SO0 SO1 SO2 SO3 COL0 COL1 COL2 COL3 SAE Q VDD VSS
 
 * select terms
 XPA0 SA0 SO0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
@@ -41,23 +41,39 @@ XNM1 NM1 SA1 NM2 VSS sg13_lv_nmos w=0.60u l=0.13u
 XNM2 NM2 SA2 NM3 VSS sg13_lv_nmos w=0.60u l=0.13u
 XNM3 NM3 SA3 VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 
-* latch, transparent while SAE is high
-XPT M SAE_N LN VDD sg13_lv_pmos w=0.60u l=0.13u
-XNT M SAE   LN VSS sg13_lv_nmos w=0.60u l=0.13u
-XPL LB LN VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XNL LB LN VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-* weak feedback through its own pass gate, so the input never fights it
-XPF FB LB VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-XNF FB LB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XPG FB SAE   LN VDD sg13_lv_pmos w=0.15u l=0.13u
-XNG FB SAE_N LN VSS sg13_lv_nmos w=0.15u l=0.13u
+* set and reset, open while SAE is high; SAE is next to the output because it
+* arrives last. MB is ready before SAE, since M settles two stages after SO.
+* The SAE devices are small: SAE reaches eight of these gates and 131 um of wire.
+XPMB MB M VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+XNMB MB M VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XPS1 SN M   VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+XPS2 SN SAE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XNS1 SN SAE NS  VSS sg13_lv_nmos w=0.50u l=0.13u
+XNS2 NS M   VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+XPR1 RN MB  VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+XPR2 RN SAE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XNR1 RN SAE NR  VSS sg13_lv_nmos w=0.80u l=0.13u
+XNR2 NR MB  VSS VSS sg13_lv_nmos w=0.80u l=0.13u
 
-* Q driver: a stored 0 discharges RBL and sets M, so Q follows LB
-* two stages keep the latch node light; 10 fF plus a buffer input in about 60 ps at 1.08 V
-XPD QD LB VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XND QD LB VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XPQ Q QD VDD VDD sg13_lv_pmos w=2.00u l=0.13u
-XNQ Q QD VSS VSS sg13_lv_nmos w=1.00u l=0.13u
+* NAND latch: SN low sets Y (Q = 0), RN low sets YB (Q = 1); it holds while
+* SAE is low, through the precharge. The set inputs drive wide pull-ups.
+XPY1 Y  SN VDD VDD sg13_lv_pmos w=0.90u l=0.13u
+XPY2 Y  YB VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XNY1 Y  YB NY  VSS sg13_lv_nmos w=0.60u l=0.13u
+XNY2 NY SN VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+XPZ1 YB RN VDD VDD sg13_lv_pmos w=0.90u l=0.13u
+XPZ2 YB Y  VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XNZ1 YB Y  NZ  VSS sg13_lv_nmos w=0.60u l=0.13u
+XNZ2 NZ RN VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+
+* Q driver, Q = not (Y and RN): a stored 0 discharges RBL and sets M, so Y
+* rises and Q falls three stages after SAE; a stored 1 pulls Q up straight
+* from RN, two stages after SAE, before the latch has turned over.
+* 10 fF plus a buffer input in about 70 ps at 1.08 V
+XPQ1 Q Y  VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XPQ2 Q RN VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XNQ1 Q Y  NQ  VSS sg13_lv_nmos w=1.50u l=0.13u
+XNQ2 NQ RN VSS VSS sg13_lv_nmos w=1.50u l=0.13u
 
 .ends read_bit
 
@@ -83,14 +99,10 @@ Xs13 RBL13 PRE_N SO13 VDDA VDD VSS rbl_sense
 Xs14 RBL14 PRE_N SO14 VDDA VDD VSS rbl_sense
 Xs15 RBL15 PRE_N SO15 VDDA VDD VSS rbl_sense
 
-* SAE inverse for the latch pass gates, shared by the four bits
-XPE SAE_N SAE VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XNE SAE_N SAE VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-
 * bit b takes physical columns 4b to 4b+3
-Xb0 SO0  SO1  SO2  SO3  COL0 COL1 COL2 COL3 SAE SAE_N Q0 VDD VSS read_bit
-Xb1 SO4  SO5  SO6  SO7  COL0 COL1 COL2 COL3 SAE SAE_N Q1 VDD VSS read_bit
-Xb2 SO8  SO9  SO10 SO11 COL0 COL1 COL2 COL3 SAE SAE_N Q2 VDD VSS read_bit
-Xb3 SO12 SO13 SO14 SO15 COL0 COL1 COL2 COL3 SAE SAE_N Q3 VDD VSS read_bit
+Xb0 SO0  SO1  SO2  SO3  COL0 COL1 COL2 COL3 SAE Q0 VDD VSS read_bit
+Xb1 SO4  SO5  SO6  SO7  COL0 COL1 COL2 COL3 SAE Q1 VDD VSS read_bit
+Xb2 SO8  SO9  SO10 SO11 COL0 COL1 COL2 COL3 SAE Q2 VDD VSS read_bit
+Xb3 SO12 SO13 SO14 SO15 COL0 COL1 COL2 COL3 SAE Q3 VDD VSS read_bit
 
 .ends read_column

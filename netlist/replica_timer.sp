@@ -12,6 +12,12 @@ XP Y A VDD VDD sg13_lv_pmos w=0.30u l=0.50u
 XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.50u
 .ends rt_slow
 
+* Longer delay stage, about one and a half plain delay stages
+.subckt rt_slow_long A Y VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=0.30u l=0.80u
+XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.80u
+.ends rt_slow_long
+
 .subckt rt_nand2 A B Y VDD VSS
 XPA Y A VDD VDD sg13_lv_pmos w=0.45u l=0.13u
 XPB Y B VDD VDD sg13_lv_pmos w=0.45u l=0.13u
@@ -43,8 +49,10 @@ XF4 DF_N DF VDD VSS rt_inv
 
 * extra delay for the low-voltage range, where the cell slows more than logic
 * (cell to stage delay ratio 2.7 at ss 1.08 V, 4.3 at ss 0.85 V)
+* The middle stage is the longer one: with three plain stages the mismatch bench
+* held replica_ratio_low at ss_cold to 1.19 to 1.20 (mean minus 3 sigma).
 XL1 DF_N L1 VDD VSS rt_slow
-XL2 L1 L2 VDD VSS rt_slow
+XL2 L1 L2 VDD VSS rt_slow_long
 XL3 L2 DL VDD VSS rt_slow
 XMI MODE_LOW MODE_N VDD VSS rt_inv
 
@@ -72,16 +80,19 @@ XP2 P1 P2 VDD VSS rt_slow
 XP3 P2 STOP_DN VDD VSS rt_slow
 
 * SAE = STOP and not STOP_D and not WRITE, NAND3 and driver
+* STOP is next to the output because it arrives last; the 1.2 um stack drives the
+* SAE driver, which sets the read access after STOP.
 XWI WRITE WRITE_N VDD VSS rt_inv
 XPA1 SAE_I STOP VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPA2 SAE_I STOP_DN VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPA3 SAE_I WRITE_N VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XNA1 SAE_I STOP NA1 VSS sg13_lv_nmos w=0.90u l=0.13u
-XNA2 NA1 STOP_DN NA2 VSS sg13_lv_nmos w=0.90u l=0.13u
-XNA3 NA2 WRITE_N VSS VSS sg13_lv_nmos w=0.90u l=0.13u
-* SAE drives four latch pass gates, the SAE_N inverter and 58 um of wire
-XPSA SAE SAE_I VDD VDD sg13_lv_pmos w=2.00u l=0.13u
-XNSA SAE SAE_I VSS VSS sg13_lv_nmos w=1.00u l=0.13u
+XNA1 SAE_I STOP NA1 VSS sg13_lv_nmos w=1.20u l=0.13u
+XNA2 NA1 STOP_DN NA2 VSS sg13_lv_nmos w=1.20u l=0.13u
+XNA3 NA2 WRITE_N VSS VSS sg13_lv_nmos w=1.20u l=0.13u
+* SAE drives the eight set gates of the output latches and 131 um of wire,
+* about 40 fF; 3/1.5 um took 60 ps off the access at ss 1.08 V against 2/1 um
+XPSA SAE SAE_I VDD VDD sg13_lv_pmos w=3.00u l=0.13u
+XNSA SAE SAE_I VSS VSS sg13_lv_nmos w=1.50u l=0.13u
 
 * precharge back on once SAE has fallen
 XC1 STOP_DN C1 VDD VSS rt_inv

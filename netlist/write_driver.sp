@@ -72,7 +72,7 @@ XNB WLB WLBN VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 .ends wd_column
 
 * GO gating, word-line gate and drive release, shared by the 16 columns
-.subckt write_control GO RWL OK GOD VDD VSS
+.subckt write_control GO WRITE RWL OK GOD VDD VSS
 
 * GO, inverted and delayed
 * GON drives the drive gate, the delay pair only clears the latch
@@ -85,11 +85,14 @@ XNGD2 GOND GD1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * word-line gate, ends at once on GO low or at the end of the word line
 * OK drives 32 column gates. A weaker driver let the drive release overtake
-* the fall of WLA and WLB.
+* the fall of WLA and WLB. WRITE keeps OK low in a read, which saves its
+* 32 gates about 0.1 pJ; it has settled before GO, so it adds no delay.
 XPOKA OKN GO VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 XPOKB OKN ENDN VDD VDD sg13_lv_pmos w=2.0u l=0.13u
-XNOKA OKN GO OKS VSS sg13_lv_nmos w=1.5u l=0.13u
-XNOKB OKS ENDN VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+XPOKC OKN WRITE VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+XNOKA OKN GO OKS VSS sg13_lv_nmos w=2.0u l=0.13u
+XNOKB OKS ENDN OKT VSS sg13_lv_nmos w=2.0u l=0.13u
+XNOKC OKT WRITE VSS VSS sg13_lv_nmos w=2.0u l=0.13u
 XPOK OK OKN VDD VDD sg13_lv_pmos w=6u l=0.13u
 XNOK OK OKN VSS VSS sg13_lv_nmos w=3u l=0.13u
 
@@ -145,7 +148,7 @@ XNED5 ENDD ED4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 + VDD VSS
 
 * GO gating, word-line gate and drive release
-Xcontrol GO RWL OK GOD VDD VSS write_control
+Xcontrol GO WRITE RWL OK GOD VDD VSS write_control
 
 * column selects and data bits
 XS0 GOD WRITE COL0 DRVN0 DRV0 ARM0 VDD VSS wd_select

@@ -261,7 +261,7 @@ def access(range_name, period_ns=None):
     lines = header(f"sram64x4 read access, {range_name} range", stimulus, supply)
     lines += ["", "* checkerboard preload, output latches at 0"]
     lines += cell_ic(checkerboard(), supply)
-    lines += [f".ic v({core(f'xread.xb{bit}.ln')})={{{supply}}}" for bit in range(4)]
+    lines += [f".ic v({core(f'xread.xb{bit}.y')})={{{supply}}} v({core(f'xread.xb{bit}.yb')})=0" for bit in range(4)]
     written = [CELL.format(row=row, column=column) for column in flipped]
     sensed = [core(f"xread.so{column}") for column in discharged]
     lines += [

@@ -133,7 +133,25 @@ fs_hot   write_ratio_fast    6.157  0.166  5.658
 fs_hot   write_ratio_low     8.307  0.294  7.424
 =======  ==================  =====  =====  ==============
 
-Every row holds, but replica_ratio_low at ss_cold holds by 0.002. A run took 21.6 to 44.2 s of CPU. A longer replica delay (longer channels in the timer's delay stages) was tried in a 5-sample run and broke the bench's fixed GO timing in the low range, so it needs the bench's stimulus and the published low-range period to move with it. It was not pursued here.
+Every row holds, but replica_ratio_low at ss_cold holds by 0.002. A run took 21.6 to 44.2 s of CPU. A longer replica delay (longer channels in the timer's delay stages) was tried in a 5-sample run and broke the bench's fixed GO timing in the low range, so it needs the bench's stimulus and the published low-range period to move with it. It was not pursued here; the one longer stage of the next section stays inside the bench's GO pulse (every one of its 40 runs at ss_cold checked DONE).
+
+Read ports of the replica cells, and a longer low-range stage
+-------------------------------------------------------------
+
+Seven of the eleven devices of the strapped replica cell connect only to VDDA, VSS and the cell's own VL and VR nodes, so they carry no current into RBL_REP or into the read stack's node X. The bench now places each replica cell as its read port (MR1, MR2 and the two write access devices on X, the subcircuit replica_read in the deck), which leaves out 112 of about 610 devices. An ngspice run of the tt deck before and after gave the same four ratios to five digits, and the CPU time fell by about 16 % (30.4 to 25.6 s on a loaded machine, with 6,740 Newton iterations in both). The bench still takes two to three times the 10 s goal: a looser reltol of 2e-3 cut the iterations by a quarter but moved replica_ratio_fast by 1.4 % and write_ratio_fast by 2.4 % against a reference run (gear, reltol 1e-4, 5 ps steps), and gear at the default charge tolerance moved replica_ratio_low by 4 %. Neither was kept.
+
+In the same change the output latch gained eight set gates on SAE (doc/notes/output_latch_access.rst), so SAE carries 35.8 fF here, and the write driver's OK gate takes WRITE. With those netlists and the new device order, a 40-sample run at ss_cold gave replica_ratio_mismatch_low 1.191, under the 1.2 limit. The middle stage of the timer's low-range delay is now a longer-channel stage (rt_slow_long, 0.8 um), and the same run gave:
+
+=======  ==================  ==============
+Corner   Figure              Mean - 3 sigma
+=======  ==================  ==============
+ss_cold  replica_ratio_fast  1.252
+ss_cold  replica_ratio_low   1.269
+ss_cold  write_ratio_fast    5.304
+ss_cold  write_ratio_low     6.083
+=======  ==================  ==============
+
+(``signoff sim signoff/sram64x4.toml replica_margin --corner ss_cold -j 3``, 40 samples, schematic.) The fast range is unchanged, because the longer stage sits only in the low-range chain. The access_low bench at ss_cold, 0 C, then gave replica_ratio 2.072 against 1.946 and t_access_ns 8.849 against 8.580. A run took 19.0 to 37.0 s of CPU in that run, with other runs sharing the machine. The other corners are in the CI run that the README names.
 
 Running the bench
 -----------------
