@@ -266,36 +266,11 @@ let write_ratio_low = ratio_w0_low + (ratio_w1_low - ratio_w0_low) * (ratio_w1_l
 
 * check that the other 15 cells kept QB = 1, at the last point
 * The run ends at the fall of WL in the last write, because nothing later is measured.
-let kept0 = v(xc0.qb)[length(v(xc0.qb)) - 1]
-let failures = failures + (kept0 lt half)
-let kept1 = v(xc1.qb)[length(v(xc1.qb)) - 1]
-let failures = failures + (kept1 lt half)
-let kept2 = v(xc2.qb)[length(v(xc2.qb)) - 1]
-let failures = failures + (kept2 lt half)
-let kept3 = v(xc3.qb)[length(v(xc3.qb)) - 1]
-let failures = failures + (kept3 lt half)
-let kept4 = v(xc4.qb)[length(v(xc4.qb)) - 1]
-let failures = failures + (kept4 lt half)
-let kept5 = v(xc5.qb)[length(v(xc5.qb)) - 1]
-let failures = failures + (kept5 lt half)
-let kept6 = v(xc6.qb)[length(v(xc6.qb)) - 1]
-let failures = failures + (kept6 lt half)
-let kept7 = v(xc7.qb)[length(v(xc7.qb)) - 1]
-let failures = failures + (kept7 lt half)
-let kept8 = v(xc8.qb)[length(v(xc8.qb)) - 1]
-let failures = failures + (kept8 lt half)
-let kept9 = v(xc9.qb)[length(v(xc9.qb)) - 1]
-let failures = failures + (kept9 lt half)
-let kept10 = v(xc10.qb)[length(v(xc10.qb)) - 1]
-let failures = failures + (kept10 lt half)
-let kept11 = v(xc11.qb)[length(v(xc11.qb)) - 1]
-let failures = failures + (kept11 lt half)
-let kept12 = v(xc12.qb)[length(v(xc12.qb)) - 1]
-let failures = failures + (kept12 lt half)
-let kept13 = v(xc13.qb)[length(v(xc13.qb)) - 1]
-let failures = failures + (kept13 lt half)
-let kept14 = v(xc14.qb)[length(v(xc14.qb)) - 1]
-let failures = failures + (kept14 lt half)
+foreach node xc0.qb xc1.qb xc2.qb xc3.qb xc4.qb xc5.qb xc6.qb xc7.qb xc8.qb xc9.qb xc10.qb xc11.qb xc12.qb xc13.qb xc14.qb
+  let kept = -1
+  let kept = v($node)[length(v($node)) - 1]
+  let failures = failures + (kept lt half)
+end
 
 if failures > 0
   echo "Error: $&failures checks failed, no ratio is printed"
