@@ -1,16 +1,16 @@
 #!/usr/bin/env python3
 """Block benches at the crossings of the ranges that the corners leave out"""
 
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import sim_runs  # noqa: E402
+
 CONFIG = "signoff/sram64x4.toml"
 JOBS = 2
-NUMBER = r"(-?[0-9]+(?:\.[0-9]+)?(?:e[-+]?[0-9]+)?)"
 
 # Supplies of each range: the corners take the bottom at ss, sf and fs and the
 # top at ff, so the crossings take the other end
@@ -56,8 +56,6 @@ def run(case):
     bench, corner, parameter, supply, celsius, range_name, process = case
     name = f"{bench}_{process}_{range_name}_{supply:g}V_{celsius}C".replace(".", "p")
     out = ROOT / "build" / "crossings" / name
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
-               "--at", f"{parameter}={supply}", "--at", f"temp={celsius}", "-j", "1", "--out", str(out)]
     # Reuse a finished run's log; delete build/crossings to run everything again
     saved = ROOT / "build" / "crossings" / f"{name}.log"
     if saved.exists():
@@ -65,22 +63,20 @@ def run(case):
         log = saved.read_text()
     else:
         print(f"{name}: running", flush=True)
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        log = result.stdout + result.stderr
+        log = sim_runs.sim(CONFIG, bench, corner, [(parameter, supply), ("temp", celsius)], out, samples=0)
         saved.write_text(log)
-    lines = [line for line in log.splitlines() if line.startswith(f"{bench} {corner}")]
+    lines = sim_runs.summaries(log, bench, corner)
     verdict, shown = "pass", []
-    if len(lines) != 1 or "Error" in lines[0] or "ngspice" in lines[0]:
+    if len(lines) != 1 or sim_runs.failed(lines[0]):
         verdict = "fail"
         shown.append("no figures" if not lines else lines[0].split(":", 1)[1].strip()[:80])
     else:
         for figure, low, high in LIMITS[bench]:
-            found = re.search(rf"\b{figure}={NUMBER}(?:\.\.{NUMBER})?", lines[0])
-            if not found:
+            values = sim_runs.figure(lines[0], figure)
+            if not values:
                 verdict = "fail"
                 shown.append(f"{figure} missing")
                 continue
-            values = [float(found.group(1))] + ([float(found.group(2))] if found.group(2) else [])
             worst = min(values) if low is not None else max(values)
             if (low is not None and worst < low) or (high is not None and worst > high):
                 verdict = "fail"

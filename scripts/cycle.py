@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Minimum clock period of each range"""
 
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import gen_benches  # noqa: E402
+import sim_runs  # noqa: E402
 
 # Bisection bounds and resolution in ns: the upper bounds are the 10 ns and
 # 30 ns periods that every corner passes, and 6 ns is below the fast range's
@@ -45,22 +44,20 @@ def run(folder, range_name, period_ns, corner):
     config = configuration(folder, name)
     out = folder / "runs" / f"{name}_{corner}"
     print(f"{range_name} range, {period_ns:.2f} ns, {corner}: running", flush=True)
-    result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), name, "--corner", corner,
-                             "--at", f"temp={TEMPERATURES}", "-j", str(JOBS), "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    log = sim_runs.sim(config.relative_to(ROOT), name, corner, [("temp", TEMPERATURES)], out, jobs=JOBS)
     (folder / f"{name}_{corner}.log").write_text(log)
-    runs = [line for line in log.splitlines() if line.startswith(f"{name} {corner}")]
+    runs = sim_runs.summaries(log, name, corner)
     if not runs:
         raise RuntimeError(f"no run reported for {name} at {corner}, see {folder / (name + '_' + corner + '.log')}")
     times = []
     passed = True
     for line in runs:
         # Both reads must report an access time, printed as a range
-        found = re.search(r"t_access_ns=([0-9.e+-]+)\.\.([0-9.e+-]+)", line)
-        if not found or "Error" in line or "ngspice" in line:
+        found = sim_runs.figure(line, "t_access_ns")
+        if sim_runs.failed(line) or not found or len(found) != 2:
             passed = False
             continue
-        times.append(float(found.group(2)))
+        times.append(max(found))
     worst = f"{max(times):.3f} ns" if times else "none"
     verdict = "pass" if passed else "fail"
     print(f"{range_name} range, {period_ns:.2f} ns, {corner}: {verdict}, slowest t_access {worst}", flush=True)
