@@ -14,7 +14,7 @@ The macro holds no kit resistor or capacitor, so the crossing of passives agains
 Results
 -------
 
-Every run passed, on the netlists of commit dcebd76 (extracted array, schematic periphery). The limits applied are those of the corner rows (read access at most 4 ns and 20 ns, hold SNM at least 50 mV, write margin at least 100 mV, no half-select flip), here on nominal devices rather than at mean minus 3 sigma.
+Every run passed. The access and halfselect runs are from the netlists of commit 55d51c3 (extracted array, schematic periphery); the snm and wm runs are from commit dcebd76's netlists and were read back from their saved logs, because the bit cell and those two decks have not changed since. The limits applied are those of the corner rows (read access at most 4 ns and 20 ns, hold SNM at least 50 mV, write margin at least 100 mV, no half-select flip), here on nominal devices rather than at mean minus 3 sigma.
 
 .. list-table::
    :header-rows: 1
@@ -32,98 +32,98 @@ Every run passed, on the netlists of commit dcebd76 (extracted array, schematic 
      - 0
      - access_fast
      - pass
-     - t_access_ns 2.4434
+     - t_access_ns 2.3308
    * - ff
      - fast
      - 1.08
      - 0
      - access_fast
      - pass
-     - t_access_ns 2.4106
+     - t_access_ns 2.3095
    * - ff
      - fast
      - 1.08
      - 85
      - access_fast
      - pass
-     - t_access_ns 2.5384
+     - t_access_ns 2.44
    * - sf
      - fast
      - 1.32
      - 0
      - access_fast
      - pass
-     - t_access_ns 2.1283
+     - t_access_ns 2.0439
    * - sf
      - fast
      - 1.32
      - 85
      - access_fast
      - pass
-     - t_access_ns 2.3036
+     - t_access_ns 2.2138
    * - fs
      - fast
      - 1.32
      - 0
      - access_fast
      - pass
-     - t_access_ns 2.1339
+     - t_access_ns 2.0507
    * - fs
      - fast
      - 1.32
      - 85
      - access_fast
      - pass
-     - t_access_ns 2.3267
+     - t_access_ns 2.2417
    * - ss
      - low
      - 0.95
      - 0
      - access_low
      - pass
-     - t_access_ns 6.4699
+     - t_access_ns 6.3762
    * - ff
      - low
      - 0.85
      - 0
      - access_low
      - pass
-     - t_access_ns 4.7226
+     - t_access_ns 4.7059
    * - ff
      - low
      - 0.85
      - 85
      - access_low
      - pass
-     - t_access_ns 4.7498
+     - t_access_ns 4.7813
    * - sf
      - low
      - 0.95
      - 0
      - access_low
      - pass
-     - t_access_ns 4.9063
+     - t_access_ns 4.8801
    * - sf
      - low
      - 0.95
      - 85
      - access_low
      - pass
-     - t_access_ns 5.0172
+     - t_access_ns 5.05
    * - fs
      - low
      - 0.95
      - 0
      - access_low
      - pass
-     - t_access_ns 4.9911
+     - t_access_ns 4.9574
    * - fs
      - low
      - 0.95
      - 85
      - access_low
      - pass
-     - t_access_ns 5.1273
+     - t_access_ns 5.147
    * - ss
      - low
      - 0.95

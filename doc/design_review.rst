@@ -81,7 +81,7 @@ Second review
    * - S1
      - replica_ratio and write_ratio are printed but held to no limit, and only nominal devices are simulated. A 3-sigma slow read stack, or an all-zero row lifting VVSS, can outlast a STOP that has 20 % margin nominally.
      - High
-     - The project's own rows hold both ratios to at least 1.2 in the access benches at every corner and at 0 and 85 C. The fast-range delay is set for about twice the nominal cell delay at ss 1.08 V, because a 40-sample run of one read stack gave mean plus 3 sigma at 1.27 times the mean at ss_cold. A signoff sim run of both access benches at every corner gave replica_ratio from 1.99 (ss_cold, 0 C, fast range) to 3.91, and write_ratio from 6.9 to 10.6, on nominal devices. bench/replica_margin.sp adds mismatch: one real column beside the replica column, with the far row's VVSS loaded by 16 reading cells, 40 samples at every corner (doc/notes/replica_margin_bench.rst). On the drawn array's loads the lowest mean minus 3 sigma was 1.20 (replica_ratio_low, ss_cold), so the margin holds but has no room left.
+     - The project's own rows hold both ratios to at least 1.2 in the access benches at every corner and at 0 and 85 C. The fast-range delay is set for about twice the nominal cell delay at ss 1.08 V, because a 40-sample run of one read stack gave mean plus 3 sigma at 1.27 times the mean at ss_cold. A signoff sim run of both access benches at every corner gave replica_ratio from 1.99 (ss_cold, 0 C, fast range) to 3.91, and write_ratio from 6.9 to 10.6, on nominal devices. bench/replica_margin.sp adds mismatch: one real column beside the replica column, with the far row's VVSS loaded by 16 reading cells, 40 samples at every corner (doc/notes/replica_margin_bench.rst). On the drawn array's loads the lowest mean minus 3 sigma first came to 1.20 and then, after the output-latch change redrew the samples, 1.19 (replica_ratio_low, ss_cold). The timer's low-range delay now holds one longer-channel stage, and the CI run of commit d3ff8d5 gave 1.25 (fast) and 1.27 (low) at ss_cold as the lowest.
      - Project rows replica_margin_*, write_time_margin_* (nominal, whole macro) and replica_ratio_mismatch_*, write_ratio_mismatch_* (40 samples).
    * - S2
      - The rows on the extracted array run on the schematic array, because nothing puts the extraction into sram_core.
@@ -115,7 +115,7 @@ Review of the whole macro at typical
      - DONE fell with GO while the timer's SAE and precharge chains were still resetting, so an edge just after DONE fell got DONE back within four gates. An edge while GO was high reloaded the controls under the running access.
      - High
      - DONE is PCH_D with the replica detector and RWL at rest, and PCH_D is the last chain to reset, so DONE stays high until the timer is at rest. The sequencer takes an edge only while GO and DONE are both low and ignores a busy edge whole (doc/notes/done_before_rest.rst).
-     - pattern and access benches at every corner in CI, at the published periods. ``make cycle`` bisected the period on the extracted array at ss_cold to 8.75 ns (fast range) and 19.0 ns (low range), each confirmed at ff_hot, and the benches run at the published 10 ns and 21 ns (doc/timing.rst).
+     - pattern and access benches at every corner in CI, at the published periods. ``make cycle`` bisected the period on the extracted array at ss_cold to 8.75 ns (fast range) and 19.0 ns (low range), each confirmed at ff_hot, on commit dcebd76's netlists and again on those of commit 55d51c3, and the benches run at the published 10 ns and 21 ns (doc/timing.rst).
    * - R12
      - With WRITE 0.1 to 0.15 ns behind GO the read path opened and the write was lost. RA 0.2 ns late pulsed the old row's word line.
      - Medium

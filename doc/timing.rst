@@ -11,7 +11,7 @@ How it was measured
 Results
 -------
 
-Every step that ``make cycle`` ran on the netlists of commit dcebd76 (unchanged since, apart from comments) is listed, the failures too. A failing step lost a read, because the read's CLK edge came while the previous access was still resetting. The slowest access is the slower of the two reads; "none" means that no read of the run returned its data.
+Every step that ``make cycle`` ran on the netlists of commit 55d51c3 is listed, the failures too. A failing step lost a read, because the read's CLK edge came while the previous access was still resetting. The slowest access is the slower of the two reads; "none" means that no read of the run returned its data.
 
 .. list-table::
    :header-rows: 1
@@ -30,27 +30,27 @@ Every step that ``make cycle`` ran on the netlists of commit dcebd76 (unchanged 
      - 9.00
      - ss_cold
      - pass
-     - 3.762 ns
+     - 3.575 ns
    * - fast
      - 8.50
      - ss_cold
      - fail
-     - 3.606 ns
+     - 3.418 ns
    * - fast
      - 8.75
      - ss_cold
      - pass
-     - 3.757 ns
+     - 3.580 ns
    * - fast
      - 8.75
      - ff_hot
      - pass
-     - 1.959 ns
+     - 1.893 ns
    * - low
      - 20.00
      - ss_cold
      - pass
-     - 9.072 ns
+     - 8.871 ns
    * - low
      - 15.00
      - ss_cold
@@ -65,24 +65,26 @@ Every step that ``make cycle`` ran on the netlists of commit dcebd76 (unchanged 
      - 19.00
      - ss_cold
      - pass
-     - 9.073 ns
+     - 8.822 ns
    * - low
      - 18.00
      - ss_cold
      - fail
-     - 8.619 ns
+     - none
    * - low
      - 18.50
      - ss_cold
      - fail
-     - 8.613 ns
+     - 8.514 ns
    * - low
      - 19.00
      - ff_hot
      - pass
-     - 3.885 ns
+     - 3.943 ns
 
-Before the bisection, the access bench of the low range was also run at 21 ns at sf_cold and fs_hot, at 0 and 85 C (scripts/cycle.py's run at those corners): both passed, with a slowest access of 6.526 ns (sf_cold) and 6.538 ns (fs_hot).
+The first bisection, on commit dcebd76's netlists, before the output latch, the SAE driver, the gated OK and the longer low-range timer stage (doc/notes/output_latch_access.rst, doc/notes/replica_margin_bench.rst), found the same minima, 8.75 ns and 19.0 ns.
+
+Before the first bisection, the access bench of the low range was also run at 21 ns at sf_cold and fs_hot, at 0 and 85 C (scripts/cycle.py's run at those corners): both passed, with a slowest access of 6.526 ns (sf_cold) and 6.538 ns (fs_hot).
 
 Published timing
 ----------------
@@ -106,8 +108,3 @@ The published minimum is the measured one with at least 10 % added, rounded up t
      - 10.5 ns
 
 These figures come from the schematic periphery with the extracted array and the sequencer in d_cosim with the launch of each corner. The routed sequencer's own delays are not in them yet.
-
-Netlists changed since the bisection
-------------------------------------
-
-The bisection above ran on commit dcebd76's netlists. Three changes came after it and were not bisected again (doc/notes/output_latch_access.rst, doc/notes/replica_margin_bench.rst): the output latch reaches Q two or three stages after SAE instead of four, with a larger SAE driver, which shortened the slowest fast-range access at ss_cold, 85 C, from 3.749 to 3.565 ns; the write driver's OK gate rises only in a write; and the timer's low-range delay holds a longer-channel stage, which lengthened the low-range access at ss_cold, 0 C, by about 0.27 ns (signoff sim of access_low). The access benches, which run at the published periods at every corner in CI, are the check that the published periods still hold; the README names that run.

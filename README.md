@@ -31,7 +31,7 @@ Reads go through a decoupled two-transistor buffer onto a single-ended read bitl
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 71ab819 (`signoff run` of both configurations, whole). signoff/sram_array.toml ended SIGNOFF PASS. signoff/sram64x4.toml ended SIGNOFF FAIL: every row was met except halfselect_flips, which was not measured because two of its 200 runs stopped with a timestep too small on a bench input node and then counted false flips (doc/notes/halfselect_timestep.rst). The bench was mended after that run; the section after the tables says what was run since. The whole-macro rows ran on the array as extracted from its layout (capacitance only) with the schematic periphery and its estimated wires, and the sequencer in d_cosim with the launch of each corner. The bit-cell rows (snm, wm, halfselect) ran on the schematic cell. The worst value over the corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and temperatures that each row names is shown.
+Every figure below comes from one `.ci/run` on a clean clone of commit d3ff8d5 (`signoff run` of both configurations, whole, with an empty HOME). signoff/sram_array.toml ended SIGNOFF PASS, and signoff/sram64x4.toml ended SIGNOFF OPEN: every row was met but the six rows of the model and the sequencer, which are not built yet and stand in signoff/pending, and the planted fault was caught. The whole-macro rows ran on the array as extracted from its layout (capacitance only) with the schematic periphery and its estimated wires, and the sequencer in d_cosim with the launch of each corner. The bit-cell rows (snm, wm, halfselect) and the mismatch bench ran on the schematic. The worst value over the corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and temperatures that each row names is shown. The commits after d3ff8d5 change comments, documents, the scripts of `make cycle` and `make crossings`, which CI does not run, and the mismatch bench's check of its 15 held cells, which became one loop over their nodes (a `signoff sim` run of it at tt gave the same ratios, and a copy of the deck with one held cell preloaded the other way printed its failure).
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
@@ -39,14 +39,14 @@ Every figure below comes from one `.ci/run` on a clean clone of commit 71ab819 (
 | Functional pattern, fast range, every corner | 0 failures | 0 | all five corners | met, extracted array |
 | Functional pattern, low-voltage range, every corner | 0 failures | 0 | all five corners | met, extracted array |
 | Functional pattern at 0.80 V, ss_cold (stretch) | 0 failures | 0 | ss_cold | met, extracted array |
-| Read access, fast range | at most 4 ns | 3.75 ns | ss_cold, 85 C | met, extracted array |
-| Read access, fast range (stretch) | at most 2.5 ns | 3.75 ns | ss_cold, 85 C | missed, extracted array (stretch, gates nothing) |
-| Read access, low-voltage range | at most 20 ns | 9.08 ns | ss_cold, 0 C | met, extracted array |
+| Read access, fast range | at most 4 ns | 3.56 ns | ss_cold, 85 C | met, extracted array |
+| Read access, fast range (stretch) | at most 2.5 ns | 3.56 ns | ss_cold, 85 C | missed, extracted array (stretch, gates nothing) |
+| Read access, low-voltage range | at most 20 ns | 8.85 ns | ss_cold, 0 C | met, extracted array |
 | Hold SNM at 0.85 V, mean minus 3 sigma of 40 samples | at least 50 mV | 296 mV | ff_hot, 85 C | met, schematic cell |
 | Write margin at 0.85 V, mean minus 3 sigma of 40 samples | at least 100 mV | 338 mV | sf_cold, 0 C | met, schematic cell |
-| Half-select flips at 0.85 V, 40 samples | 0 | 0 in 198 runs; 2 runs stopped early | ff_hot, fs_hot | not measured in CI, see below |
+| Half-select flips at 0.85 V, 40 samples | 0 | 0 in 200 runs | all five corners | met, schematic cell |
 | Array standby current, ff, 85 C, 0.95 V | at most 500 nA | 300 nA | ff_hot | met, extracted array |
-| Read energy, tt, 1.2 V, 27 C | at most 2.5 pJ | 2.47 pJ | tt | met, extracted array |
+| Read energy, tt, 1.2 V, 27 C | at most 2.5 pJ | 2.41 pJ | tt | met, extracted array |
 | Model read access against the extracted macro | at most 15 % | not built | | open |
 | Sequencer bench, reset test, routed slack and route | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | | open |
 
@@ -54,19 +54,17 @@ The project adds rows of its own on the same runs:
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| replica_ratio, word line to STOP over word line to the slowest discharging sense output, nominal devices (access benches) | at least 1.2 | 1.79 fast (ss_cold, 0 C), 1.96 low (ss_cold, 0 C) | met, extracted array |
-| write_ratio, word-line pulse over the slowest written cell's flip (access benches) | at least 1.2 | 3.31 fast (sf_cold, 85 C), 4.00 low (ss_cold, 0 C) | met, extracted array |
-| replica_ratio over mismatch, one column beside the replica column, mean minus 3 sigma of 40 samples | at least 1.2 | 1.25 fast (ss_cold), 1.20 low (ss_cold) | met, schematic column with the drawn array's line loads |
-| write_ratio over mismatch, the same bench | at least 1.2 | 5.30 fast (ss_cold), 5.79 low (ss_cold) | met, the same |
+| replica_ratio, word line to STOP over word line to the slowest discharging sense output, nominal devices (access benches) | at least 1.2 | 1.79 fast (ss_cold, 0 C), 2.07 low (ss_cold, 0 C) | met, extracted array |
+| write_ratio, word-line pulse over the slowest written cell's flip (access benches) | at least 1.2 | 3.32 fast (sf_cold, 85 C), 4.17 low (ss_cold, 0 C) | met, extracted array |
+| replica_ratio over mismatch, one column beside the replica column, mean minus 3 sigma of 40 samples | at least 1.2 | 1.25 fast (ss_cold), 1.27 low (ss_cold) | met, schematic column with the drawn array's line loads |
+| write_ratio over mismatch, the same bench | at least 1.2 | 5.30 fast (ss_cold), 6.08 low (ss_cold) | met, the same |
 | reset_write at tt: unaddressed cells kept, word old or new whole, read after the reset correct | 0 failures | 0 | met, extracted array |
 | skew at ss_cold: RA, COL, DIN and WRITE behind GO, a write and two reads, every cell checked | 0 failures, skew at least 0.3 ns | 0 failures at a skew of 0.49 ns | met, extracted array |
 | Hold current of the drawn array alone, extracted, at tt, ss_cold and ff_hot (signoff/sram_array.toml) | at most 500 nA | 276 nA (ff_hot, 0.95 V) | met, extracted |
 
-Since that run, each buffer input of bench/halfselect.sp carries 10 fF (doc/notes/halfselect_timestep.rst). `signoff sim signoff/sram64x4.toml halfselect` at all five corners, 40 samples each, then gave 0 flips in all 200 runs on commit 512d9f4's netlists. The whole CI has not been run again on that commit.
+The fast-range access at ss_cold and 85 C leaves 0.44 ns under 4 ns for the routed sequencer's launch, where 0.3 ns was asked for and 3.6 ns aimed at. It was 3.75 ns before the output latch was rebuilt, the SAE driver grew and the write driver's OK gate was kept low in reads (doc/notes/output_latch_access.rst). The read energy is 3.7 % under its limit. The timer's low-range delay gained a longer stage, because the mismatch bench had put replica_ratio_low at ss_cold at 1.19, under its 1.2 limit (doc/notes/replica_margin_bench.rst).
 
-Three margins are thin. The read energy is 1 % under its limit, and the fast-range access at ss_cold and 85 C leaves 0.25 ns under 4 ns for the routed sequencer's launch, where 0.3 ns was aimed at. replica_ratio_low over mismatch at ss_cold holds 1.2 by 0.002 in the mismatch bench. doc/notes/drawn_array_energy_access.rst gives how the drawn array moved these figures and what was changed to meet them.
-
-At the tt corner the read access is 2.38 ns at 0 C and 2.55 ns at 85 C in the fast range, and 5.51 ns at both temperatures in the low range (access_fast and access_low, same CI run). The pattern runs at tt and 27 C gave 2.43 ns and 5.50 ns as their slowest reads. The standby bench also prints the current of the whole macro, VDD and VDDA together: 1,311 nA at ff_hot and 0.95 V. The crossings of the ranges that the corners leave out are in doc/crossings.rst (every run passed), and the minimum clock periods in doc/timing.rst.
+At the tt corner the read access is 2.27 ns at 0 C and 2.44 ns at 85 C in the fast range, and 5.45 ns and 5.52 ns in the low range (access_fast and access_low, same CI run). The pattern runs at tt and 27 C gave 2.33 ns and 5.49 ns as their slowest reads. The standby bench also prints the current of the whole macro, VDD and VDDA together: 1,332 nA at ff_hot and 0.95 V. The crossings of the ranges that the corners leave out are in doc/crossings.rst (every run passed, on the netlists of commit 55d51c3), and the minimum clock periods in doc/timing.rst (unchanged by this change: 8.75 and 19.0 ns at ss_cold).
 
 ### Simulation cost
 
@@ -74,17 +72,17 @@ The whole-macro decks integrate with the trapezoidal rule, which moved no figure
 
 | Bench | Runs in CI | CPU time of one run |
 |---|---|---|
-| pattern_fast | 5 | 1,649 to 1,811 s (tt 1,768 s) |
-| pattern_low | 6 | 1,791 to 1,917 s (tt 1,917 s; ss_cold at 0.80 V 1,791 s) |
-| access_fast, access_low | 20 | 234 to 310 s |
-| energy, standby | 2 | 164 and 120 s |
-| reset_write, skew | 2 | 250 and 300 s |
-| replica_margin | 200 | 19 to 43 s |
-| halfselect | 200 | 13 to 31 s |
-| snm, wm | 800 | 0.27 to 0.58 s and 0.39 to 1.00 s |
-| array_hold (signoff/sram_array.toml) | 3 | 11 to 12 s |
+| pattern_fast | 5 | 1,749 to 1,903 s (tt 1,867 s) |
+| pattern_low | 6 | 1,867 to 2,018 s (tt 2,018 s) |
+| access_fast, access_low | 20 | 245 to 312 s |
+| energy, standby | 2 | 164 and 131 s |
+| reset_write, skew | 2 | 213 and 269 s |
+| replica_margin | 200 | 16 to 31 s |
+| halfselect | 200 | 13 to 32 s |
+| snm, wm | 800 | 0.25 to 0.54 s and 0.37 to 0.91 s |
+| array_hold (signoff/sram_array.toml) | 3 | 12 to 13 s |
 
-The `.ci/run` of commit 71ab819 ran from 20:34 to 21:55, about 81 minutes on 8 cores, within the 90 minutes aimed at as a limit but far over the 45 minutes aimed at. It ended in SIGNOFF FAIL, because two halfselect runs stopped early (see below). The pattern benches are the costliest: each holds the specification's 32 accesses on about 4,200 devices, and their cost goes with the number of accesses, not with the clock period. The mismatch bench added about 6,000 s of CPU.
+The `.ci/run` of commit d3ff8d5 took 4,858 s, about 81 minutes on 8 cores: within the 90 minutes set as a limit, but far over the 45 minutes aimed at. The pattern benches are the costliest: each holds the specification's 32 accesses on about 4,200 devices, and their cost goes with the number of accesses, not with the clock period. The mismatch bench takes about 4,500 s of CPU in all, and each of its runs still takes two to three times the 10 s aimed at (pending row replica_margin_cost).
 
 ### Wire loads
 
