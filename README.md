@@ -64,7 +64,7 @@ The project adds rows of its own on the same runs:
 
 The fast-range access at ss_cold and 85 C leaves 0.44 ns under 4 ns for the routed sequencer's launch, where 0.3 ns was asked for and 3.6 ns aimed at. It was 3.75 ns before the output latch was rebuilt, the SAE driver grew and the write driver's OK gate was kept low in reads (doc/notes/output_latch_access.rst). The read energy is 3.7 % under its limit. The timer's low-range delay gained a longer stage, because the mismatch bench had put replica_ratio_low at ss_cold at 1.19, under its 1.2 limit (doc/notes/replica_margin_bench.rst).
 
-At the tt corner the read access is 2.27 ns at 0 C and 2.44 ns at 85 C in the fast range, and 5.45 ns and 5.52 ns in the low range (access_fast and access_low, same CI run). The pattern runs at tt and 27 C gave 2.33 ns and 5.49 ns as their slowest reads. The standby bench also prints the current of the whole macro, VDD and VDDA together: 1,332 nA at ff_hot and 0.95 V. The crossings of the ranges that the corners leave out are in doc/crossings.rst (every run passed, on the netlists of commit 55d51c3), and the minimum clock periods in doc/timing.rst (unchanged by this change: 8.75 and 19.0 ns at ss_cold).
+At the tt corner the read access is 2.27 ns at 0 C and 2.44 ns at 85 C in the fast range, and 5.45 ns and 5.52 ns in the low range (access_fast and access_low, same CI run). The pattern runs at tt and 27 C gave 2.33 ns and 5.49 ns as their slowest reads. The standby bench also prints the current of the whole macro, VDD and VDDA together: 1,332 nA at ff_hot and 0.95 V. The crossings of the ranges that the corners leave out are in doc/crossings.rst (every run passed, on the netlists of commit 55d51c3), and the minimum clock periods in doc/timing.rst (8.75 ns and 19.0 ns at ss_cold on the netlists of commit 55d51c3, as before).
 
 ### Simulation cost
 
