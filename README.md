@@ -82,7 +82,7 @@ The whole-macro decks integrate with the trapezoidal rule, which moved no figure
 | snm, wm | 800 | 0.25 to 0.54 s and 0.37 to 0.91 s |
 | array_hold (signoff/sram_array.toml) | 3 | 12 to 13 s |
 
-The `.ci/run` of commit d3ff8d5 took 4,858 s, about 81 minutes on 8 cores: within the 90 minutes set as a limit, but far over the 45 minutes aimed at. The pattern benches are the costliest: each holds the specification's 32 accesses on about 4,200 devices, and their cost goes with the number of accesses, not with the clock period. The mismatch bench takes about 4,500 s of CPU in all, and each of its runs still takes two to three times the 10 s aimed at (pending row replica_margin_cost).
+The `.ci/run` of commit d3ff8d5 took 4,858 s, about 81 minutes on 8 cores: within the 90 minutes set as a limit, but far over the 45 minutes aimed at. The pattern benches are the costliest: each holds the specification's 32 accesses on about 4,200 devices, and their cost goes with the number of accesses, not with the clock period. The mismatch bench took 4,580 s of CPU over its 200 runs in the clean-clone CI run of commit e4abebd (4,997 s of wall time, the same verdicts and figures), and each of its runs still takes two to three times the 10 s aimed at (pending row replica_margin_cost).
 
 ### Wire loads
 
