@@ -30,6 +30,11 @@ GQB 0 xc.qb FQB xc.qb 0
 .control
 run
 
+* ramp waveform for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata wm_ramp_wave.txt v(wla) v(xc.q) v(xc.qb)
+
 * check the preload
 meas tran q_start find v(xc.q) at=9n
 meas tran qb_start find v(xc.qb) at=9n
@@ -58,8 +63,6 @@ echo "wla_flip = $&wla_flip" >> wm_ramp.txt
 * butterfly with WLA held at the supply, for a cell that kept its 1
 alter @vramp[dc] = 1
 alter @gq[gain] = 1
-set wr_singlescale
-set wr_vecnames
 dc VS 0 1 0.0025
 wrdata wm_force_q.txt v(xc.q) v(xc.qb)
 alter @gq[gain] = 0

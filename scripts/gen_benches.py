@@ -122,7 +122,8 @@ def header(title, stimulus, supply, top="sram64x4_tb", reset=None):
     for bit in range(4):
         lines.append(f"CQ{bit} Q{bit} 0 10f")
         lines.append(f"XQ{bit} QL{bit} Q{bit} VDDS 0 sg13g2_buf_1")
-    lines += ["", f".option method={METHOD} reltol=1e-3"]
+    # The direct Newton step of the operating point always fails here and goes on to gmin stepping, so skip it
+    lines += ["", f".option method={METHOD} reltol=1e-3 noopiter"]
     return lines
 
 
@@ -264,14 +265,21 @@ def access(range_name, period_ns=None):
     lines += [f".ic v({core(f'xread.xb{bit}.y')})={{{supply}}} v({core(f'xread.xb{bit}.yb')})=0" for bit in range(4)]
     written = [CELL.format(row=row, column=column) for column in flipped]
     sensed = [core(f"xread.so{column}") for column in discharged]
+    # Waveform of the read of the written word, for the datasheet's plot
+    wave_only = [f"v({core(f'rbl{discharged[-1]}')})", f"v({core('sae')})"]
+    wave = ["v(clk)", f"v({core(f'wl{row}')})", wave_only[0], f"v({core('stop')})", wave_only[1], f"v(q{discharged[-1] // 4})"]
     lines += [
         "",
         f".tran 10p {stimulus.stop_ns:.3f}n 0 {setting['tmax_ps']}p",
         "",
         ".control",
         "save " + " ".join([f"v(q{bit})" for bit in range(4)] + ["v(vdd)", "v(clk)", f"v({core(f'wl{row}')})", f"v({core('stop')})"]
-                           + [f"v({node}_q) v({node}_qb)" for node in written] + [f"v({node})" for node in sensed]),
+                           + [f"v({node}_q) v({node}_qb)" for node in written] + [f"v({node})" for node in sensed]
+                           + wave_only),
         "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata access_wave.txt " + " ".join(wave),
         "meas tran supply find v(vdd) at=1n",
         "let half = supply / 2",
         "let failures = 0",
@@ -329,10 +337,13 @@ def energy():
     stimulus = Stimulus(setting["period_ns"], setting["mode"])
     row = 15
     stimulus.access(False, row, 0)
+    # Then a write that flips all four bits of its word and drives their RBLs low
+    stimulus.access(True, 0, 1, 0b0000)
     values = checkerboard()
     values |= {(row, c): 0 for c in range(COLUMNS)}
     rise = stimulus.clock_rise(0)
-    lines = header("sram64x4 read energy", stimulus, supply)
+    write_rise = stimulus.clock_rise(1)
+    lines = header("sram64x4 read and write energy", stimulus, supply)
     lines += ["", "* checkerboard, with row 15 all zero"]
     lines += cell_ic(values, supply)
     lines += [
@@ -348,6 +359,9 @@ def energy():
         f"meas tran e_read integ power from={rise:.3f}n to={rise + stimulus.period:.3f}n",
         "let e_read_pj = e_read * 1e12",
         "echo \"e_read_pj = $&e_read_pj\"",
+        f"meas tran e_write integ power from={write_rise:.3f}n to={write_rise + stimulus.period:.3f}n",
+        "let e_write_pj = e_write * 1e12",
+        "echo \"e_write_pj = $&e_write_pj\"",
         cpu_line(),
         ".endc",
         ".end",
@@ -482,9 +496,9 @@ def reset_write():
     return "\n".join(lines) + "\n"
 
 
-def skew():
+def skew(range_name):
     """RA, COL, DIN and WRITE late behind GO: write row 15, read row 0, read row 15, check every cell."""
-    setting = RANGES["fast"]
+    setting = RANGES[range_name]
     supply = setting["supply"]
     stimulus = Stimulus(setting["period_ns"], setting["mode"])
     row, select, data = 15, 3, 0b0101
@@ -498,7 +512,7 @@ def skew():
              for index, r in ((1, 0), (2, row))]
     end = stimulus.stop_ns - 0.01
 
-    lines = header("sram64x4 control skew", stimulus, supply, top="sram64x4_tb_skew")
+    lines = header(f"sram64x4 control skew, {range_name} range", stimulus, supply, top="sram64x4_tb_skew")
     lines += checked_run(stimulus, setting, ["v(xmacro.go) v(xmacro.write) v(xmacro.ra0)"])
     lines += [
         "",
@@ -572,7 +586,8 @@ def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).resolve().parent.parent / "bench")
     decks = {f"pattern_{name}": pattern(name) for name in RANGES}
     decks |= {f"access_{name}": access(name) for name in RANGES}
-    decks |= {"energy": energy(), "standby": standby(), "reset_write": reset_write(), "skew": skew(),
+    decks |= {"energy": energy(), "standby": standby(), "reset_write": reset_write(), "skew": skew("fast"),
+              "skew_low": skew("low"),
               "array_hold": array_hold()}
     for name, text in decks.items():
         target = folder / f"{name}.sp"
