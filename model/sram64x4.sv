@@ -110,7 +110,9 @@ module sram64x4 #(
     endfunction
 
     function automatic string range_name(input bit low);
-        return low ? "low" : "fast";
+        if (low)
+            return "low";
+        return "fast";
     endfunction
 
     // Launch every sequencer output into the core
@@ -166,13 +168,17 @@ module sram64x4 #(
 
     function automatic void flag_edge(input real distance_ns, input string side, input bit started);
         bit stores;
+        string spoilt;
         stores = old_write !== 1'b0 || new_write !== 1'b0;
+        if (stores)
+            spoilt = "Q and every word that a mix of the two addresses reaches are";
+        else
+            spoilt = "Q is";
         window_flags++;
         edge_flagged = 1'b1;
-        $display("sram64x4: %0.3f ns: CLK edge at %0.3f ns is %0.3f ns %s DONE's fall, inside the %s range's window (%0.3f ns before, %0.3f ns after); Q%s unknown",
+        $display("sram64x4: %0.3f ns: CLK edge at %0.3f ns is %0.3f ns %0s DONE's fall, inside the %0s range's window (%0.3f ns before, %0.3f ns after); %0s unknown",
                  $realtime, edge_ns, distance_ns, side, range_name(edge_low),
-                 window_before_ns(edge_low), window_after_ns(edge_low),
-                 stores ? " and every word a mix of the two addresses reaches are" : " is");
+                 window_before_ns(edge_low), window_after_ns(edge_low), spoilt);
         core.poison(old_row, new_row, old_select, new_select, stores, started);
     endfunction
 

@@ -129,7 +129,9 @@ module sram_core_model #(
     endfunction
 
     function automatic string range_name(input bit low);
-        return low ? "low" : "fast";
+        if (low)
+            return "low";
+        return "fast";
     endfunction
 
     // Report a cause once, count every access it spoils
@@ -146,7 +148,7 @@ module sram_core_model #(
         if (stage_ns(low, BUFFERS) >= 0.0)
             return 1'b1;
         flag(low ? CAUSE_LOW_TABLE : CAUSE_FAST_TABLE,
-             $sformatf("the timing table has no %s-range entry for corner %0s at %.1f C",
+             $sformatf("the timing table has no %0s-range entry for corner %0s at %.1f C",
                        range_name(low), CORNER, TEMP));
         return 1'b0;
     endfunction
@@ -162,7 +164,7 @@ module sram_core_model #(
         highest = low ? LOW_MAX_V : FAST_MAX_V;
         if (VDD < lowest || VDD > highest) begin
             flag(low ? CAUSE_LOW_VDD : CAUSE_FAST_VDD,
-                 $sformatf("VDD = %.3f V lies outside the %s range (%.2f to %.2f V)",
+                 $sformatf("VDD = %.3f V lies outside the %0s range (%.2f to %.2f V)",
                            VDD, range_name(low), lowest, highest));
             return 1'b0;
         end
