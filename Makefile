@@ -11,7 +11,7 @@ COSIM := build/cosim/sequencer.vvp
 COSIM_SOURCES := rtl/sram_sequencer.sv bench/cosim/sequencer_cosim.sv
 LAUNCH_TABLE := bench/cosim/launch_table.svh
 
-.PHONY: all pattern build layout rules pictures benches launch cycle crossings lock test unit signoff sim clean
+.PHONY: all pattern build layout rules pictures benches launch cycle crossings sequencer lock test unit signoff sim clean
 
 # Default: the typical functional pattern on the whole macro
 all: pattern
@@ -57,6 +57,11 @@ launch:
 $(COSIM): $(COSIM_SOURCES) $(LAUNCH_TABLE)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -I $(dir $(LAUNCH_TABLE)) -s sequencer_cosim -o $@ $(COSIM_SOURCES)
+
+# Sequencer bench and reset test on the timed model, in Icarus
+sequencer:
+	$(SIGNOFF) sim $(CONFIG) sequencer_bench --corner tt
+	$(SIGNOFF) sim $(CONFIG) sequencer_reset --corner tt
 
 # Refresh the project's copy of the locked limits (not run in CI)
 lock:

@@ -297,17 +297,17 @@ module sram_core_model #(
     end
 
     // Return DONE once the timer is at rest
-    // Until MODE_LOW is known (power-up), the longer rest of the two ranges
-    // is taken.
+    // Until MODE_LOW is known (power-up), the longer rest of the ranges that
+    // the table covers is taken.
     always @(negedge GO) begin : rest
         real rest_ns;
         cut = serial;
         if (MODE_LOW === 1'b1 || MODE_LOW === 1'b0) begin
             rest_ns = table_ok(MODE_LOW) ? stage_ns(MODE_LOW, REST) : -1.0;
         end else begin
-            rest_ns = -1.0;
-            if (table_ok(1'b0) && table_ok(1'b1))
-                rest_ns = stage_ns(1'b1, REST) > stage_ns(1'b0, REST) ? stage_ns(1'b1, REST) : stage_ns(1'b0, REST);
+            rest_ns = stage_ns(1'b1, REST) > stage_ns(1'b0, REST) ? stage_ns(1'b1, REST) : stage_ns(1'b0, REST);
+            if (rest_ns < 0.0)
+                void'(table_ok(1'b0));
         end
         if (rest_ns < 0.0) begin
             Q = 4'bx;

@@ -79,7 +79,7 @@ module sequencer_bench;
     function automatic void fail(input string what);
         failures++;
         if (failures <= PRINTED_ERRORS)
-            $display("Error: %0.3f ns: %s", $realtime, what);
+            $display("sequencer_bench: failure at %0.3f ns: %s", $realtime, what);
     endfunction
 
     function automatic logic [16:0] registers();
