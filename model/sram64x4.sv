@@ -120,6 +120,9 @@ module sram64x4 #(
     // holds, plus the deck's CLK and GO buffers from the stage table. It is
     // transport, as in the d_cosim wrapper, so all outputs arrive together.
     // An unknown MODE_LOW (power-up) launches as the fast range, as there.
+    // The wrapper's floor, which only d_cosim needs, is not applied, so the
+    // fast-range launch at tt and ff is shorter here than in the transistor
+    // benches.
     bit launch_reported;
 
     always @(go or ra or col or din or write or mode_low) begin : launch_controls
@@ -131,7 +134,7 @@ module sram64x4 #(
         buffers = core.stage_ns(low, core.BUFFERS);
         if (launch < 0.0 && !launch_reported) begin
             launch_reported = 1'b1;
-            $display("sram64x4: corner %s names no process of the launch table; the launch is taken as 0", CORNER);
+            $display("sram64x4: corner %0s names no process of the launch table; the launch is taken as 0", CORNER);
         end
         if (launch < 0.0)
             launch = 0.0;
@@ -153,8 +156,10 @@ module sram64x4 #(
     //   GO can rise with the old address and data.
     // When either access is a write, every word at a mixed row and the old or
     // new select is made unknown. Without a write only Q is, since no word line
-    // can write. Q goes unknown in both cases. An edge with EN low starts
-    // nothing whatever DONE does, so it is never flagged.
+    // can write. Q goes unknown in both cases, and an access that the
+    // sequencer does start from an edge after the fall stores and reads
+    // unknowns. An edge with EN low starts nothing whatever DONE does, so it
+    // is never flagged.
     int  window_flags;
     real edge_ns;
     real done_fall_ns;

@@ -242,8 +242,9 @@ module sram_core_model #(
     // only once SAE has fired.
     always @(posedge GO) begin : access
         int id;
-        bit low, valid, spoilt, is_write;
+        bit low, valid, spoilt;
         real delay [0:STAGES-1];
+        logic is_write;
         logic [3:0] row, select, data, result;
 
         serial++;

@@ -173,6 +173,31 @@ The kit has no skewed Liberty, so sf and fs take the slow one. The low range tak
 
 The buffers on the d_cosim ports run from their own supply in the benches, and their current is not counted in the read energy.
 
+## Timed model
+
+model/sram64x4.sv is the model of the macro for logic and system simulation. It has the macro's pins, with VDD and VDDA as real-valued ports, and the parameters CORNER (tt, ss_cold, ff_hot, sf_cold or fs_hot) and TEMP in C. It contains rtl/sram_sequencer.sv unchanged and a timed model of the transistor core, model/sram_core_model.sv, which holds the 64 words. Compile it with Icarus Verilog:
+
+```
+iverilog -g2012 -I bench/cosim -I model rtl/sram_sequencer.sv model/sram_core_model.sv model/sram64x4.sv YOUR_BENCH.sv
+```
+
+Every sequencer output reaches the core one launch later, taken from bench/cosim/launch_table.svh for the process of CORNER and the range of MODE_LOW, plus the CLK and GO buffers of the stage table, and DONE reaches the sequencer at once. The core then runs each access through the stages of model/sram_timing_table.svh for its corner, range and temperature, interpolated linearly between the two nearest temperatures:
+
+| Event | Time |
+|---|---|
+| Word line | GO at the core + decoder, + write_lead in a write (a write stores here) |
+| STOP | word line + replica |
+| SAE | STOP + sense |
+| Q (reads only) | SAE + output |
+| DONE rises | STOP + done |
+| DONE falls | GO falling at the core + rest |
+
+The read access is therefore launch + buffers + decoder + replica + sense + output. A reset that drops GO in the middle of an access cuts every stage that has not started, so a write stores its word whole or not at all.
+
+Q goes unknown, and the model prints the cause once, when VDD lies outside the range that MODE selects, when VDDA differs from VDD by more than 5 mV, or when the table has no entry for the corner, range and temperature. A rising CLK edge with EN high inside the window around DONE's fall (design review R18, the WINDOW entries of the launch table) is flagged as well: Q goes unknown, and when either the ending access or the new one is a write, so does every word at a bitwise mix of the two rows and at either column select.
+
+`make sequencer` runs the two Icarus benches on the model at tt. sequencer_bench drives random reads and writes in both ranges at the published minimum cycle, with edges while busy, EN-low cycles, range changes, resets at random points and edges inside DONE's fall window, and compares every Q with a reference memory. sequencer_reset starts from unknown registers and counts the outputs that are ever unknown after a two-edge reset: GO, RA, COL, DIN, WRITE, MODE_LOW and DONE from the release of RST_N, and Q from the completion of the first read, since Q has no defined value before it. bench/model/model_access_tb.sv repeats the accesses of the access benches on the model and prints its read access.
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -197,7 +222,8 @@ Hold RST_N low for at least two rising CLK edges. The first access is accepted a
 |---|---|
 | netlist/ | One hand-written SPICE subcircuit a block (bitcell, go_delay, read_column, replica_timer, row_decoder, write_driver), sram_core.sp that wires them, and sram_array.sp, typed out by scripts/gen_array.py |
 | rtl/ | sram_sequencer.sv |
-| bench/ | ngspice benches, the d_cosim wrapper of the sequencer (bench/cosim) and the whole-macro tops with their port buffers (sram64x4_tb.inc, with a skewed variant for the skew bench) |
+| model/ | The timed model of the macro around the sequencer, and its stage table |
+| bench/ | ngspice benches, the d_cosim wrapper of the sequencer (bench/cosim), the whole-macro tops with their port buffers (sram64x4_tb.inc, with a skewed variant for the skew bench) and the Icarus benches of the model (bench/model) |
 | scripts/ | Generators of the array and of the whole-macro benches, and the launch-delay measurement |
 | signoff/ | The configuration, the copy of the locked limits and the pending list |
 | tests/ | Unit tests of the measurement scripts and generators, and the planted faults |
