@@ -10,8 +10,10 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 COSIM := build/cosim/sequencer.vvp
 COSIM_SOURCES := rtl/sram_sequencer.sv bench/cosim/sequencer_cosim.sv
 LAUNCH_TABLE := bench/cosim/launch_table.svh
+ROUTED := build/flow/results/ihp-sg13g2/sram_sequencer/base/6_final.spef
+FLOW_SOURCES := rtl/sram_sequencer.sv flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/run.sh flow/timing.tcl
 
-.PHONY: all pattern build layout rules pictures benches launch cycle crossings lock test unit signoff sim clean
+.PHONY: all pattern build layout rules pictures benches flow launch cycle crossings lock test unit signoff sim clean
 
 # Default: the typical functional pattern on the whole macro
 all: pattern
@@ -50,8 +52,15 @@ crossings: build
 benches:
 	$(PYTHON) scripts/gen_benches.py bench
 
-# Sequencer launch table of the d_cosim wrapper (kit Liberty, and ngspice at each corner)
-launch:
+# Sequencer through the kit's ORFS flow, as the sequencer_flow bench runs it
+flow:
+	sh flow/run.sh
+
+$(ROUTED): $(FLOW_SOURCES)
+	sh flow/run.sh
+
+# Launch table and DONE window of the d_cosim wrapper and the model (routed sequencer, and ngspice at each corner)
+launch: $(ROUTED)
 	$(PYTHON) scripts/launch/launch.py build/launch $(LAUNCH_TABLE)
 
 $(COSIM): $(COSIM_SOURCES) $(LAUNCH_TABLE)

@@ -33,17 +33,8 @@ def liberty_table(name, rows):
             f"          values ( \\\n{values} \\\n          );\n        }}\n")
 
 
-def library(q_rise=0.30, q_fall=0.25, gate_rise=0.10, gate_fall=0.08, skip_cell=None):
-    """A two-cell Liberty with planar tables. Transitions are a constant 0.05 ns."""
-    slew = plane(0.05, 0.0, 0.0)
-    flip_flop = (
-        "  cell (sg13g2_dfrbp_1) {\n    pin (Q) {\n      timing () {\n"
-        '        related_pin : "CLK";\n'
-        + liberty_table("cell_rise", plane(q_rise, 0.5, 4.0))
-        + liberty_table("rise_transition", slew)
-        + liberty_table("cell_fall", plane(q_fall, 0.5, 4.0))
-        + liberty_table("fall_transition", slew)
-        + "      }\n    }\n  }\n")
+def library(gate_rise=0.10, gate_fall=0.08, skip_cell=None):
+    """A one-cell Liberty with planar tables."""
     gate = (
         "  cell (sg13g2_buf_1) {\n    pin (A) {\n      capacitance : 0.003;\n    }\n"
         "    pin (X) {\n      timing () {\n"
@@ -51,42 +42,50 @@ def library(q_rise=0.30, q_fall=0.25, gate_rise=0.10, gate_fall=0.08, skip_cell=
         + liberty_table("cell_rise", plane(gate_rise, 1.0, 2.0))
         + liberty_table("cell_fall", plane(gate_fall, 1.0, 2.0))
         + "      }\n    }\n  }\n")
-    cells = {"sg13g2_dfrbp_1": flip_flop, "sg13g2_buf_1": gate}
+    cells = {"sg13g2_buf_1": gate}
     return "library (test) {\n" + "".join(text for name, text in cells.items() if name != skip_cell) + "}\n"
 
 
-def expected_ps(q_base):
-    """CLK to Q, and the gate's slope of 1.0 over Q's 0.05 ns edge against the bridge's edge."""
-    load = 0.003 + launch.WIRE_PF
-    clock_to_q = q_base + 0.5 * launch.CLK_SLEW_NS + 4.0 * load
-    slew_penalty = 1.0 * (0.05 - launch.BRIDGE_SLEW_NS)
-    return (clock_to_q + slew_penalty) * 1e3
+def routed_log(**changes):
+    figures = {name: 0.5 for name in launch.ROUTED_FIGURES}
+    figures.update(launch_go_rise_ns=0.9, window_before_ns=-0.06, window_after_ns=1.0)
+    figures.update(changes)
+    return "OpenSTA 3.1.0\n" + "".join(f"{name} = {value:.4f}\n" for name, value in figures.items())
 
 
 class FastRange(unittest.TestCase):
-    def test_known_answer(self):
-        edge, delay = launch.fast_launch(library())
-        self.assertEqual(edge, "rise")
-        self.assertAlmostEqual(delay, expected_ps(0.30), places=3)
+    """The routed CLK to GO delay less the deck's two rising buffers."""
 
-    def test_worst_edge_in_both_orders(self):
-        edge, delay = launch.fast_launch(library(q_rise=0.25, q_fall=0.30, gate_rise=0.08, gate_fall=0.10))
-        self.assertEqual(edge, "fall")
-        self.assertAlmostEqual(delay, expected_ps(0.30), places=3)
+    def test_buffers_known_answer(self):
+        clock, control = launch.deck_buffers(library(), 0.004)
+        # rise plane 0.10 + 1.0 * slew + 2.0 * load, at the CLK edge and the table's least load,
+        # and at the bridge's edge (below the table) and the GO load
+        self.assertAlmostEqual(clock, 0.10 + 0.1 + 2.0 * 0.001, places=9)
+        self.assertAlmostEqual(control, 0.10 + 0.006 + 2.0 * 0.004, places=9)
 
-    def test_gate_delay_itself_is_not_counted(self):
-        _, slow_gate = launch.fast_launch(library(gate_rise=0.5, gate_fall=0.5))
-        _, fast_gate = launch.fast_launch(library(gate_rise=0.01, gate_fall=0.01))
-        self.assertAlmostEqual(slow_gate, fast_gate, places=3)
+    def test_entry_known_answer(self):
+        routed = launch.read_routed(routed_log())
+        entry, clock, control = launch.fast_entry(routed, library(), 0.004)
+        print(f"routed 0.9 ns less {clock:.3f} and {control:.3f} ns gives {entry:.3f} ns")
+        self.assertAlmostEqual(entry, 0.9 - 0.202 - 0.114, places=9)
+
+    def test_rising_edge_only(self):
+        _, slow_fall = launch.deck_buffers(library(gate_fall=0.5), 0.004)
+        _, fast_fall = launch.deck_buffers(library(gate_fall=0.01), 0.004)
+        self.assertAlmostEqual(slow_fall, fast_fall, places=9)
+
+    def test_entry_shorter_than_buffers_fails(self):
+        with self.assertRaises(ValueError):
+            launch.fast_entry(launch.read_routed(routed_log(launch_go_rise_ns=0.3)), library(), 0.004)
 
     def test_missing_cell_fails(self):
         with self.assertRaises(ValueError):
-            launch.fast_launch(library(skip_cell="sg13g2_buf_1"))
+            launch.deck_buffers(library(skip_cell="sg13g2_buf_1"), 0.004)
 
     def test_garbled_table_fails(self):
-        text = library().replace(', 0.050000"', '"', 1)
+        text = re.sub(r', [0-9.]+"', '"', library(), count=1)
         with self.assertRaises(ValueError):
-            launch.fast_launch(text)
+            launch.deck_buffers(text, 0.004)
 
     def test_slew_outside_table_fails(self):
         with self.assertRaises(ValueError):
@@ -97,6 +96,65 @@ class FastRange(unittest.TestCase):
         self.assertAlmostEqual(launch.lookup(tables, 0.05, 0.005, extrapolate=True), 0.0)
         with self.assertRaises(ValueError):
             launch.lookup(tables, 0.3, 0.005, extrapolate=True)
+
+
+class Routed(unittest.TestCase):
+    def test_known_answer(self):
+        routed = launch.read_routed(routed_log(skew_ns=0.28))
+        self.assertAlmostEqual(routed["skew_ns"], 0.28)
+        self.assertAlmostEqual(routed["launch_go_rise_ns"], 0.9)
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(RuntimeError):
+            launch.read_routed(routed_log().replace("window_after_ns", "window_ns"))
+
+    def test_garbled_figure_fails(self):
+        with self.assertRaises(RuntimeError):
+            launch.read_routed(routed_log().replace("skew_ns = 0.5000", "skew_ns = -nan"))
+
+    def test_error_line_fails(self):
+        with self.assertRaises(RuntimeError):
+            launch.read_routed("Error: timing.tcl, 40 no timing path\n" + routed_log())
+
+    def test_project_sdc(self):
+        sdc = launch.SDC.read_text()
+        self.assertAlmostEqual(launch.input_transition(sdc), launch.CLK_SLEW_NS)
+        self.assertAlmostEqual(launch.port_load(sdc, "GO"), 0.0043)
+        self.assertAlmostEqual(launch.port_load(sdc, "COL[*]"), 0.0364)
+
+    def test_missing_load_fails(self):
+        with self.assertRaises(ValueError):
+            launch.port_load("set_load 0.004 [get_ports RA]\n", "GO")
+        with self.assertRaises(ValueError):
+            launch.input_transition("set_input_transition 0.1 [get_ports CLK]\n")
+
+
+class Window(unittest.TestCase):
+    def test_start_after_the_fall_is_widened_to_it(self):
+        fast, low = launch.windows(launch.read_routed(routed_log(window_before_ns=-0.06)), 2.0)
+        self.assertEqual(fast, (0.0, 1.0))
+        self.assertEqual(low[0], 0.0)
+        self.assertAlmostEqual(low[1], 1.0 * 2.0 * 1.25)
+
+    def test_start_before_the_fall_is_scaled(self):
+        fast, low = launch.windows(launch.read_routed(routed_log(window_before_ns=0.2)), 2.0)
+        self.assertAlmostEqual(fast[0], 0.2)
+        self.assertAlmostEqual(low[0], 0.2 * 2.0 * 1.25)
+
+    def test_margin_at_least_20_percent(self):
+        self.assertGreaterEqual(launch.WINDOW_MARGIN, 1.2)
+
+    def test_end_before_the_fall_fails(self):
+        with self.assertRaises(ValueError):
+            launch.windows(launch.read_routed(routed_log(window_after_ns=-0.1)), 2.0)
+
+    def test_ratio_worst_in_both_orders(self):
+        self.assertEqual(launch.low_ratio({0.0: 0.3, 85.0: 0.25}, {0.0: 0.6, 85.0: 0.6}), (2.4, 85.0))
+        self.assertEqual(launch.low_ratio({0.0: 0.25, 85.0: 0.3}, {0.0: 0.6, 85.0: 0.6}), (2.4, 0.0))
+
+    def test_ratio_needs_the_same_temperatures(self):
+        with self.assertRaises(ValueError):
+            launch.low_ratio({0.0: 0.3}, {85.0: 0.6})
 
 
 LOW_LOG = """clk_q_rise_ps = 789.036
@@ -159,6 +217,12 @@ def table_entries(text):
             re.finditer(r"(?m)^localparam real LAUNCH_(FAST|LOW)_(\w+)_NS = ([0-9.]+);  // \S+: \S", text)}
 
 
+def window_entries(text):
+    return {(match[1], match[2], match[3]): float(match[4]) for match in
+            re.finditer(r"(?m)^localparam real WINDOW_(FAST|LOW)_(\w+?)_(BEFORE|AFTER)_NS = ([0-9.]+);  // \S+: \S",
+                        text)}
+
+
 class Table(unittest.TestCase):
     def test_project_corners_cover_the_wrapper(self):
         found = launch.corners(launch.LIMITS.read_text())
@@ -179,14 +243,21 @@ class Table(unittest.TestCase):
             launch.corners(limits(launch.PROCESSES).replace("params = { vdd_low = 0.9 }\n", "", 1))
 
     def test_written_table(self):
-        rows = [{"process": process, "corner": process, "fast_ps": 100.0 * (index + 1), "fast_source": "a",
-                 "low_ps": 1000.0 + index, "low_source": "b"} for index, process in enumerate(launch.PROCESSES)]
+        rows = [{"process": process, "corner": process, "fast": 0.1 * (index + 1), "fast_source": "a",
+                 "low": 1.0 + index / 1e3, "low_source": "b", "ratio": 2.0, "window_source": "c",
+                 "window_fast": (0.0, 0.5 + index / 10), "window_low": (0.01, 2.0 + index / 10)}
+                for index, process in enumerate(launch.PROCESSES)]
         text = launch.svh(rows)
         self.assertIn("Generated by `make launch`", text.splitlines()[0])
         entries = table_entries(text)
         self.assertEqual(len(entries), 10)
         self.assertAlmostEqual(entries[("FAST", "SS")], 0.2)
         self.assertAlmostEqual(entries[("LOW", "FS")], 1.004)
+        found = window_entries(text)
+        self.assertEqual(len(found), 20)
+        self.assertAlmostEqual(found[("FAST", "FF", "AFTER")], 0.7)
+        self.assertAlmostEqual(found[("LOW", "TT", "BEFORE")], 0.01)
+        self.assertAlmostEqual(found[("LOW", "FS", "AFTER")], 2.4)
 
     def test_committed_table_is_whole(self):
         text = launch.TABLE.read_text()
@@ -195,6 +266,14 @@ class Table(unittest.TestCase):
         self.assertEqual(set(entries), {(kind, process.upper()) for kind in ("FAST", "LOW")
                                         for process in launch.PROCESSES})
         self.assertTrue(all(0.05 < value < 3.0 for value in entries.values()), entries)
+        found = window_entries(text)
+        self.assertEqual(len(found), 20)
+        for process in launch.PROCESSES:
+            for kind in ("FAST", "LOW"):
+                before, after = (found[(kind, process.upper(), side)] for side in ("BEFORE", "AFTER"))
+                self.assertTrue(0.0 <= before < after < 10.0, (kind, process))
+            self.assertGreaterEqual(found[("LOW", process.upper(), "AFTER")],
+                                    1.2 * found[("FAST", process.upper(), "AFTER")])
 
 
 def section_parameter(text, section, name):

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 # Sequencer launch table
+import json
+import math
 import os
 import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -20,12 +23,28 @@ ROW_TEMPERATURES = (0.0, 85.0)
 LIMITS = ROOT / "signoff/sram64x4.limits.toml"
 TABLE = ROOT / "bench/cosim/launch_table.svh"
 
-FLIP_FLOP = "sg13g2_dfrbp_1"
+# Routed sequencer from flow/run.sh
+ROUTED = ROOT / "build/flow/results/ihp-sg13g2/sram_sequencer/base"
+ROUTED_METRICS = ROOT / "build/flow/logs/ihp-sg13g2/sram_sequencer/base/6_report.json"
+SDC = ROOT / "flow/constraint.sdc"
+TIMING = ROOT / "flow/timing.tcl"
+
 GATE = "sg13g2_buf_1"
+# CLK edge at the macro pin, the input transition of flow/constraint.sdc
 CLK_SLEW_NS = 0.1
-WIRE_PF = 0.005
 # The dac_bridge ramps in 10 ps, which is 6 ps from 20 to 80 %
 BRIDGE_SLEW_NS = 0.006
+# Widening of the low range's window over the scaled fast range's
+WINDOW_MARGIN = 1.25
+ENGINES = 2
+
+# Figures of flow/timing.tcl that the table and the datasheet use
+ROUTED_FIGURES = (
+    "launch_go_rise_ns", "window_before_ns", "window_after_ns", "done_to_go_ns", "skew_ns",
+    "go_rise_max_ns", "go_rise_min_ns",
+    *(f"{control}_{edge}_ns" for control in ("ra", "col", "din", "write", "mode_low") for edge in ("max", "min")),
+    *(f"{kind}_{pin}_ns" for pin in ("a", "d", "we", "en", "mode", "rst_n") for kind in ("setup", "hold")),
+)
 
 # Order of the corner bits in sram64x4_seq and the wrapper
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -123,14 +142,6 @@ def arc(library, cell, pin, related):
     raise ValueError(f"{cell}: no arc {related} to {pin}")
 
 
-def capacitance(library, cell, pin):
-    pin_body = cell_pin(library, cell, pin)
-    match = re.search(r"^\s*capacitance\s*:\s*([0-9.eE+-]+)\s*;", pin_body, re.M)
-    if not match:
-        raise ValueError(f"{cell}: pin {pin} has no capacitance")
-    return float(match.group(1))
-
-
 def worst(delays):
     """Return the key and value of the longest delay."""
     if not delays:
@@ -139,24 +150,96 @@ def worst(delays):
     return key, delays[key]
 
 
-def fast_launch(library):
-    """CLK to Q, plus what Q's own edge adds to the next buffer against the bridge's edge, in ps."""
-    load = capacitance(library, GATE, "A") + WIRE_PF
-    clock_arc = arc(library, FLIP_FLOP, "Q", "CLK")
-    gate_arc = arc(library, GATE, "X", "A")
+def port_load(sdc_text, port):
+    """The set_load of one port in the SDC, in pF."""
+    match = re.search(r"(?m)^set_load\s+([0-9.eE+-]+)\s+\[get_ports\s+\{?" + re.escape(port) + r"\}?\]", sdc_text)
+    if not match:
+        raise ValueError(f"the SDC sets no load on {port}")
+    return float(match.group(1))
 
-    # Follow each Q edge into the gate
-    paths = {}
-    for edge in ("rise", "fall"):
-        clock_to_q = lookup(table(clock_arc, f"cell_{edge}"), CLK_SLEW_NS, load)
-        q_slew = lookup(table(clock_arc, f"{edge}_transition"), CLK_SLEW_NS, load)
-        gate_table = table(gate_arc, f"cell_{edge}")
-        slew_penalty = (lookup(gate_table, q_slew, load)
-                        - lookup(gate_table, BRIDGE_SLEW_NS, load, extrapolate=True))
-        paths[edge] = (clock_to_q + slew_penalty) * 1e3
-        print(f"    {edge}: CLK to Q {clock_to_q * 1e3:.1f} ps, Q slew {q_slew * 1e3:.1f} ps, "
-              f"slew penalty {slew_penalty * 1e3:.1f} ps", flush=True)
-    return worst(paths)
+
+def input_transition(sdc_text):
+    match = re.search(r"(?m)^set_input_transition\s+([0-9.eE+-]+)\s+\[all_inputs\]", sdc_text)
+    if not match:
+        raise ValueError("the SDC sets no input transition on all inputs")
+    return float(match.group(1))
+
+
+def deck_buffers(library, go_load):
+    """Delays in ns of the deck's CLK pin buffer and its GO control buffer, both rising.
+
+    The pin buffer sees the CLK edge of the routed timing and drives only the
+    adc_bridge, so it takes the table's least load. The control buffer sees the
+    dac_bridge's edge and drives the core's GO gate.
+    """
+    tables = table(arc(library, GATE, "X", "A"), "cell_rise")
+    clock = lookup(tables, CLK_SLEW_NS, tables[1][0])
+    control = lookup(tables, BRIDGE_SLEW_NS, go_load, extrapolate=True)
+    return clock, control
+
+
+def run_timing(liberty, results, log_path):
+    """Run flow/timing.tcl in OpenSTA on the routed netlist with one Liberty."""
+    environment = dict(os.environ, SEQUENCER_LIBERTY=str(liberty), SEQUENCER_RESULTS=str(results))
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(TIMING)],
+                          env=environment, capture_output=True, text=True)
+    log_path.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RuntimeError(f"OpenSTA exited with {done.returncode}, see {log_path}")
+    return read_routed(done.stdout + done.stderr)
+
+
+def read_routed(log):
+    """Figures of flow/timing.tcl, in ns."""
+    errors = re.findall(r"(?m)^\s*Error.*$", log)
+    if errors:
+        raise RuntimeError(f"OpenSTA reported: {errors[0].strip()}")
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)\s*$", log))
+    figures = {}
+    for name in ROUTED_FIGURES:
+        try:
+            figures[name] = float(printed[name])
+        except (KeyError, ValueError):
+            raise RuntimeError(f"{name} missing or unreadable in the OpenSTA output") from None
+        if not math.isfinite(figures[name]):
+            raise RuntimeError(f"{name} is {printed[name]} in the OpenSTA output")
+    return figures
+
+
+def fast_entry(routed, library, go_load):
+    """Launch of the fast range in ns, and the buffer delays taken out of it.
+
+    The deck's pin and control buffers stand where the routed netlist has its
+    clock root and its GO output buffer, so the entry is the routed CLK pin to
+    GO pin delay less the two kit buffers that the deck simulates in their place.
+    """
+    clock, control = deck_buffers(library, go_load)
+    launch = routed["launch_go_rise_ns"] - clock - control
+    if not launch > 0:
+        raise ValueError(f"the routed launch {routed['launch_go_rise_ns']} ns is not longer than the deck's buffers")
+    return launch, clock, control
+
+
+def low_ratio(fast_runs, low_runs):
+    """The largest ratio of the low-range to the fast-range launch at one temperature, and that temperature."""
+    if set(fast_runs) != set(low_runs) or not fast_runs:
+        raise ValueError("the fast and low runs are not at the same temperatures")
+    ratios = {celsius: low_runs[celsius] / fast_runs[celsius] for celsius in fast_runs}
+    return worst(ratios)[::-1]
+
+
+def windows(routed, ratio):
+    """Window around DONE's fall in ns: (before, after) for the fast range and the low range.
+
+    The window always contains DONE's fall: a routed window that starts after
+    the fall is widened back to it.
+    """
+    before = max(routed["window_before_ns"], 0.0)
+    after = routed["window_after_ns"]
+    if not after > 0:
+        raise ValueError(f"the window ends {after} ns after DONE falls, not after it")
+    scale = ratio * WINDOW_MARGIN
+    return (before, after), (before * scale, after * scale)
 
 
 def corners(limits_text):
@@ -211,64 +294,132 @@ def read_low(log):
         clock_to_q = figure(f"clk_q_{edge}_ps")
         slew_penalty = figure(f"gate_{edge}_ps") - figure(f"bridge_{edge}_ps")
         delays[edge] = clock_to_q + slew_penalty
-        print(f"    {edge}: CLK to Q {clock_to_q:.1f} ps, Q slew {figure(f'q_{edge}_slew_ps'):.1f} ps, "
-              f"slew penalty {slew_penalty:.1f} ps", flush=True)
     return delays
 
 
 def svh(rows):
-    """The wrapper's table, one localparam for each range and process."""
+    """The wrapper's and the model's table, one localparam for each range and process."""
     lines = ["// Generated by `make launch` (scripts/launch/launch.py). Do not edit.",
-             "// Sequencer launch in ns: sg13g2_dfrbp_1 CLK to Q into one sg13g2_buf_1 input and 5 fF, plus what",
-             "// Q's own edge adds to the delay of the benches' buffer over the bridge's 10 ps edge.",
+             "// Sequencer launch in ns, from the output of the deck's CLK pin buffer to the input of its",
+             "// GO control buffer (both sg13g2_buf_1, simulated by the deck and left out here): the routed",
+             "// sequencer's CLK pin to GO pin delay (OpenSTA, flow/timing.tcl, no derate) less the kit",
+             "// buffer delays that the deck simulates in place of the routed clock root and GO output buffer.",
              ""]
     for low in (False, True):
-        lines.append("// Low-voltage range, ngspice on the kit's cell netlists" if low
-                     else "// Fast range, the kit's Liberty")
+        lines.append(f"// Low-voltage range: the fast range's entry times the ngspice ratio of the kit flip-flop and"
+                     f"\n// buffer at vdd_low over vdd (scripts/launch/launch_low.sp), the larger of 0 and 85 C" if low
+                     else "// Fast range: routed sequencer, OpenSTA with the Liberty of the process")
         for row in rows:
-            picoseconds, source = (row["low_ps"], row["low_source"]) if low else (row["fast_ps"], row["fast_source"])
-            name = f"LAUNCH_{'LOW' if low else 'FAST'}_{row['process'].upper()}_NS"
-            lines.append(f"localparam real {name} = {picoseconds / 1e3:.3f};  // {row['corner']}: {source}")
+            kind = "low" if low else "fast"
+            name = f"LAUNCH_{kind.upper()}_{row['process'].upper()}_NS"
+            lines.append(f"localparam real {name} = {row[kind]:.3f};  // {row['corner']}: {row[kind + '_source']}")
+        lines.append("")
+    lines += ["// Window around DONE's fall at the sequencer's DONE pin in which a CLK edge is neither surely",
+              "// taken nor surely ignored: DONE fall - BEFORE <= edge <= DONE fall + AFTER, in ns.",
+              "// Fast range: the routed paths from DONE into the registers' D and clear pins (OpenSTA, 5 %",
+              "// derate), AFTER the latest arrival plus setup or recovery less the clock latency, BEFORE the",
+              "// clock latency plus hold or removal less the earliest arrival, and never below 0.",
+              f"// Low range: the fast range's times the launch ratio above and a margin of "
+              f"{round((WINDOW_MARGIN - 1) * 100)} %.", ""]
+    for low in (False, True):
+        kind = "low" if low else "fast"
+        for row in rows:
+            for side, value in zip(("BEFORE", "AFTER"), row[f"window_{kind}"]):
+                name = f"WINDOW_{kind.upper()}_{row['process'].upper()}_{side}_NS"
+                lines.append(f"localparam real {name} = {value:.3f};  // {row['corner']}: {row['window_source']}"
+                             + (f", times {row['ratio']:.3f} and {WINDOW_MARGIN:g}" if low else ""))
         lines.append("")
     return "\n".join(lines)
+
+
+def routed_metrics(path):
+    """Cell count and area of the routed sequencer from the flow's final report."""
+    try:
+        report = json.loads(path.read_text())
+        return int(report["finish__design__instance__count__stdcell"]), \
+            float(report["finish__design__instance__area__stdcell"])
+    except (KeyError, ValueError) as error:
+        raise ValueError(f"{path} has no cell count or area ({error})") from None
+
+
+def datasheet(name, routed):
+    """Print the pin timing of one Liberty corner."""
+    print(f"  {name}: setup and hold at the pins against CLK (ns, 5 % derate)")
+    for pin in ("a", "d", "we", "en", "mode", "rst_n"):
+        print(f"    {pin.upper():6s} setup {routed[f'setup_{pin}_ns']:7.3f}  hold {routed[f'hold_{pin}_ns']:7.3f}")
+    print(f"  {name}: CLK to output, latest and earliest (ns, 5 % derate)")
+    print(f"    GO     {routed['go_rise_max_ns']:7.3f} {routed['go_rise_min_ns']:7.3f}  (rise)")
+    for control in ("ra", "col", "din", "write", "mode_low"):
+        print(f"    {control.upper():8s} {routed[f'{control}_max_ns']:7.3f} {routed[f'{control}_min_ns']:7.3f}")
+    print(f"  {name}: DONE to GO falling {routed['done_to_go_ns']:.3f} ns, skew {routed['skew_ns']:.3f} ns, "
+          f"window {-routed['window_before_ns']:.3f} to {routed['window_after_ns']:.3f} ns after DONE falls, "
+          f"launch {routed['launch_go_rise_ns']:.3f} ns without derate", flush=True)
 
 
 def main():
     run_root = Path(sys.argv[1] if len(sys.argv) > 1 else "build/launch").resolve()
     output = Path(sys.argv[2]).resolve() if len(sys.argv) > 2 else TABLE
     by_process = corners(LIMITS.read_text())
+    sdc = SDC.read_text()
+    if abs(input_transition(sdc) - CLK_SLEW_NS) > 1e-9:
+        raise ValueError(f"flow/constraint.sdc gives inputs {input_transition(sdc)} ns edges, the table {CLK_SLEW_NS}")
+    go_load = port_load(sdc, "GO")
+    for name in ("6_final.v", "6_final.spef"):
+        if not (ROUTED / name).is_file():
+            raise OSError(f"no routed sequencer in {ROUTED} ({name}); run flow/run.sh first")
+    run_root.mkdir(parents=True, exist_ok=True)
+
+    # Time the routed sequencer with each Liberty
+    cells, area = routed_metrics(ROUTED_METRICS)
+    print(f"Routed sequencer: {cells} cells, {area:.1f} um2 (flow/run.sh, {ROUTED})")
+    routed = {}
+    for liberty in sorted(set(LIBERTY.values())):
+        name = liberty.removeprefix("sg13g2_stdcell_").removesuffix(".lib")
+        print(f"OpenSTA on the routed netlist with {name}", flush=True)
+        routed[liberty] = run_timing(LIBERTY_FOLDER / liberty, ROUTED, run_root / f"timing_{name}.log")
+        datasheet(name, routed[liberty])
+
+    # Simulate the kit flip-flop and buffer at both supplies of each corner
+    jobs = {(process, supply, celsius): (by_process[process][supply], celsius)
+            for process in PROCESSES for supply in ("vdd", "vdd_low") for celsius in ROW_TEMPERATURES}
+    print(f"ngspice: {len(jobs)} runs of {DECK.name}, {ENGINES} at a time", flush=True)
+    with ThreadPoolExecutor(ENGINES) as pool:
+        futures = {key: pool.submit(simulate, run_root / f"{key[0]}_{key[1]}_{key[2]:g}", key[0], volts, celsius)
+                   for key, (volts, celsius) in jobs.items()}
+        simulated = {key: worst(future.result())[1] / 1e3 for key, future in futures.items()}
 
     rows = []
     for process in PROCESSES:
         corner = by_process[process]
+        liberty = LIBERTY[process]
+        library = (LIBERTY_FOLDER / liberty).read_text()
+        name = liberty.removeprefix("sg13g2_stdcell_").removesuffix(".lib")
         row = {"process": process, "corner": corner["name"]}
 
-        # Read the fast range from the Liberty of the process
-        liberty = LIBERTY[process]
-        print(f"{corner['name']}, fast range: {liberty}, CLK slew {CLK_SLEW_NS * 1e3:.0f} ps", flush=True)
-        edge, row["fast_ps"] = fast_launch((LIBERTY_FOLDER / liberty).read_text())
-        name = liberty.removeprefix("sg13g2_stdcell_").removesuffix(".lib")
+        # Fast range from the routed timing
+        timing = routed[liberty]
+        row["fast"], clock, control = fast_entry(timing, library, go_load)
+        row["fast_source"] = (f"routed, {name}, CLK to GO {timing['launch_go_rise_ns']:.3f} less buffers "
+                              f"{clock:.3f} and {control:.3f}")
 
-        # Check it against ngspice at the corner itself
-        print(f"  check in ngspice at {process}, {corner['vdd']:g} V, {corner['temp']:g} C", flush=True)
-        check_edge, check_ps = worst(simulate(run_root / f"{corner['name']}_fast", process,
-                                              corner["vdd"], corner["temp"]))
-        row["fast_source"] = (f"Liberty {name}, {edge} ({check_ps / 1e3:.3f} in ngspice at {process}, "
-                              f"{corner['vdd']:g} V, {corner['temp']:g} C, {check_edge})")
+        # Low range scaled by the kit cells' ratio
+        fast_runs = {celsius: simulated[(process, "vdd", celsius)] for celsius in ROW_TEMPERATURES}
+        low_runs = {celsius: simulated[(process, "vdd_low", celsius)] for celsius in ROW_TEMPERATURES}
+        row["ratio"], celsius = low_ratio(fast_runs, low_runs)
+        row["low"] = row["fast"] * row["ratio"]
+        row["low_source"] = (f"times {row['ratio']:.3f}, ngspice at {process}, {low_runs[celsius]:.3f} at "
+                             f"{corner['vdd_low']:g} V over {fast_runs[celsius]:.3f} at {corner['vdd']:g} V, "
+                             f"{celsius:g} C")
 
-        # Simulate the low range at the corner's process and supply
-        # The access rows run every corner at 0 and 85 C, so take the slower of the two.
-        runs = {}
-        for celsius in ROW_TEMPERATURES:
-            print(f"{corner['name']}, low range: ngspice at {process}, {corner['vdd_low']:g} V, {celsius:g} C",
-                  flush=True)
-            edge, picoseconds = worst(simulate(run_root / f"{corner['name']}_low_{celsius:g}", process,
-                                               corner["vdd_low"], celsius))
-            runs[(celsius, edge)] = picoseconds
-        (celsius, edge), row["low_ps"] = worst(runs)
-        row["low_source"] = f"ngspice at {process}, {corner['vdd_low']:g} V, {celsius:g} C, {edge}"
+        # Window around DONE's fall
+        row["window_fast"], row["window_low"] = windows(timing, row["ratio"])
+        row["window_source"] = (f"routed, {name}, {-timing['window_before_ns']:.3f} to "
+                                f"{timing['window_after_ns']:.3f} after the fall")
         rows.append(row)
-        print(f"  launch_fast_ps = {row['fast_ps']:.0f}, launch_low_ps = {row['low_ps']:.0f}", flush=True)
+        print(f"{corner['name']}: launch_fast_ns = {row['fast']:.3f}, launch_low_ns = {row['low']:.3f}, "
+              f"ratio {row['ratio']:.3f} at {celsius:g} C, window fast {row['window_fast'][0]:.3f} before and "
+              f"{row['window_fast'][1]:.3f} after, low {row['window_low'][0]:.3f} and {row['window_low'][1]:.3f}",
+              flush=True)
 
     output.write_text(svh(rows))
     print(f"Wrote {output}")
