@@ -3,7 +3,7 @@
 set -u
 cd "$(dirname "$0")/.." || exit 1
 root=$(pwd)
-build=build/flow
+build=${SEQUENCER_FLOW_BUILD:-build/flow}
 results=$build/results/ihp-sg13g2/sram_sequencer/base
 logs=$build/logs/ihp-sg13g2/sram_sequencer/base
 kit_lib=${PDK_ROOT:?}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
