@@ -159,17 +159,17 @@ The write margin (wm) is VDD minus the WLA level at which the cell flips during 
 
 ## Sequencer launch delay
 
-The sequencer runs in Icarus through ngspice's d_cosim in the whole-macro benches, so its launch (CLK to GO and the other controls) is the one delay of an access that is not simulated as transistors. The wrapper in bench/cosim takes the launch of the corner and range that the deck runs at from bench/cosim/launch_table.svh, which `make launch` writes. An entry is the kit flip-flop sg13g2_dfrbp_1 from CLK to Q into one sg13g2_buf_1 input and 5 fF of wire. The buffers on the pins and on the sequencer's outputs are simulated in the deck and are not in the table.
+The sequencer runs in Icarus through ngspice's d_cosim in the whole-macro benches, so its launch (CLK to GO and the other controls) is the one delay of an access that is not simulated as transistors. The wrapper in bench/cosim takes the launch of the corner and range that the deck runs at from bench/cosim/launch_table.svh, which `make launch` writes from the routed sequencer (`make flow`, below). An entry is the routed CLK pin to GO pin delay in OpenSTA, less the two kit buffers (sg13g2_buf_1) that the deck simulates on the CLK pin and on GO in place of the routed clock root and output buffer. The low range has no Liberty, so its entry is the fast range's times the ngspice ratio of the kit flip-flop and buffer at the corner's low and fast supplies.
 
-| Corner | Fast range (ns) | Source | Low range (ns) | Source |
+| Corner | Fast range (ns) | Source | Low range (ns) | Ratio |
 |---|---|---|---|---|
-| tt | 0.261, applied as 0.315 | typical Liberty | 0.499 | ngspice, tt, 0.9 V, 0 C |
-| ss_cold | 0.396 | slow Liberty | 0.885 | ngspice, ss, 0.85 V, 0 C |
-| ff_hot | 0.176, applied as 0.315 | fast Liberty | 0.311 | ngspice, ff, 0.95 V, 0 C |
-| sf_cold | 0.396 | slow Liberty | 0.576 | ngspice, sf, 0.85 V, 0 C |
-| fs_hot | 0.396 | slow Liberty | 0.646 | ngspice, fs, 0.85 V, 0 C |
+| tt | 0.367 | routed, typical Liberty | 0.797 | 2.172 |
+| ss_cold | 0.578 | routed, slow Liberty | 1.349 | 2.336 |
+| ff_hot | 0.242, applied as 0.315 | routed, fast Liberty | 0.499 | 2.059 |
+| sf_cold | 0.578 | routed, slow Liberty | 1.171 | 2.028 |
+| fs_hot | 0.578 | routed, slow Liberty | 1.218 | 2.110 |
 
-The kit has no skewed Liberty, so sf and fs take the slow one. The low range takes the slower of 0 and 85 C, because the access rows run every corner at both. No launch can be shorter than the d_cosim delay (300 ps) plus the bridges (15 ps), which must be at least the bench's time step, so the fast-range launch at tt and ff_hot is applied longer than the table and the access figures there are pessimistic. doc/notes/launch_per_corner.rst has the details.
+The kit has no skewed Liberty, so sf and fs take the slow one. No launch can be shorter than the d_cosim delay (300 ps) plus the bridges (15 ps), which must be at least the bench's time step, so the fast-range launch at ff_hot is applied longer than the table. The same file gives the window around DONE's fall in which a CLK edge is neither surely taken nor surely ignored, for each range and corner. doc/notes/routed_sequencer.rst has the details, and doc/notes/launch_per_corner.rst the former table. The access figures in this README were made with the former table, in which the fast-range launch was 0.182 ns shorter at ss_cold.
 
 The buffers on the d_cosim ports run from their own supply in the benches, and their current is not counted in the read energy.
 
@@ -197,6 +197,7 @@ Hold RST_N low for at least two rising CLK edges. The first access is accepted a
 |---|---|
 | netlist/ | One hand-written SPICE subcircuit a block (bitcell, go_delay, read_column, replica_timer, row_decoder, write_driver), sram_core.sp that wires them, and sram_array.sp, typed out by scripts/gen_array.py |
 | rtl/ | sram_sequencer.sv |
+| flow/ | The sequencer's ORFS configuration and constraints, flow/run.sh (the sequencer_flow bench, `make flow`) and flow/timing.tcl, which times the routed netlist in OpenSTA |
 | bench/ | ngspice benches, the d_cosim wrapper of the sequencer (bench/cosim) and the whole-macro tops with their port buffers (sram64x4_tb.inc, with a skewed variant for the skew bench) |
 | scripts/ | Generators of the array and of the whole-macro benches, and the launch-delay measurement |
 | signoff/ | The configuration, the copy of the locked limits and the pending list |
