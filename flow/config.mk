@@ -18,7 +18,7 @@ export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # Floorplan
 # The platform's power ring needs CORE_MARGIN (17.5 um) on each side; the
-# 65 um core holds about 20 flip-flops at under 40 % utilisation.
+# 65 um core holds the 17 flip-flops and their logic at about 45 % utilisation.
 export DIE_AREA = 0 0 100 100
 export CORE_AREA = 17.5 17.5 82.5 82.5
 export PLACE_DENSITY = 0.5

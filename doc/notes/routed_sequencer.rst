@@ -50,7 +50,7 @@ OpenSTA leaves a flip-flop's clear arcs untimed unless they are enabled before t
 Results
 -------
 
-The figures below are from ``signoff sim signoff/sram64x4.toml sequencer_flow --corner tt`` and ``make launch`` on this revision, both on the routed netlist of the same flow run (52 s of wall time on two cores, 99 cells, 1,754.5 um2 of cells without fill).
+The figures below are from ``signoff sim signoff/sram64x4.toml sequencer_flow --corner tt`` and ``make launch`` on this revision, both on the routed netlist of the same flow run (52 s and 64 s of wall time in two runs on two cores, 99 cells, 1,754.5 um2 of cells without fill).
 
 .. list-table::
    :header-rows: 1
