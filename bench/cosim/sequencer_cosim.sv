@@ -16,9 +16,9 @@ module sequencer_cosim #(
 );
 
     // Launch of each corner and range, written by make launch
-    // An entry is the kit flip-flop's CLK to Q into one buffer input and 5 fF,
-    // plus what Q's slower edge adds to the bench's output buffer. The deck
-    // simulates the pin and output buffers, so no entry contains a buffer.
+    // An entry is the routed sequencer's CLK pin to GO pin less the two kit
+    // buffers that the deck simulates in place of its clock root and GO
+    // output buffer, so no buffer is counted twice.
 `include "launch_table.svh"
 
     localparam real FLOOR_NS = COSIM_DELAY_NS + BRIDGE_NS;
