@@ -11,7 +11,7 @@ COSIM := build/cosim/sequencer.vvp
 COSIM_SOURCES := rtl/sram_sequencer.sv bench/cosim/sequencer_cosim.sv
 LAUNCH_TABLE := bench/cosim/launch_table.svh
 
-.PHONY: all pattern build layout rules pictures benches launch cycle crossings lock test unit signoff sim clean
+.PHONY: all pattern build layout rules pictures benches launch cycle crossings model-table check-model lock test unit signoff sim clean
 
 # Default: the typical functional pattern on the whole macro
 all: pattern
@@ -58,12 +58,20 @@ $(COSIM): $(COSIM_SOURCES) $(LAUNCH_TABLE)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -I $(dir $(LAUNCH_TABLE)) -s sequencer_cosim -o $@ $(COSIM_SOURCES)
 
+# Stage table of the timed model at every corner and temperature (not run in CI)
+model-table: build
+	$(PYTHON) scripts/model/characterise.py table
+
+# The committed stage table against a fresh characterisation at tt, 27 C
+check-model: build
+	$(PYTHON) scripts/model/characterise.py check
+
 # Refresh the project's copy of the locked limits (not run in CI)
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 # The CI check: unit tests, the layout figures, then the whole sign-off
-test: build unit rules signoff
+test: build unit rules check-model signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -251,6 +251,7 @@ def write_table(path, entries, record, maker="`make model-table`"):
     lines.append("")
     for (corner, range_name, celsius), stages in entries.items():
         lines.append(entry_line(corner, range_name, celsius, stages))
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
 
 
