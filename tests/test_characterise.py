@@ -178,10 +178,11 @@ def test_access_times_read_every_value_and_fail_on_errors():
         agreement.access_times(log + "Error: Q did not hold its read data\n", "t_access_ns")
 
 
-def test_macro_deck_resolves_includes_and_root():
+def test_macro_deck_types_in_includes_and_links_the_sequencer():
     text = agreement.macro_deck("bench/access_fast.sp", "/h/header.spice", "/h/cells.spice")
     lines = text.splitlines()
     assert lines[0] == "* sram64x4 read access, fast range"
     assert lines[1:3] == [".include /h/header.spice", ".include /h/cells.spice"]
-    assert f".include {ROOT / 'netlist/sram_core.sp'}" in text
-    assert "$ROOT" not in text
+    assert ".subckt sram_core " in text and ".subckt sram64x4_tb " in text
+    assert 'sim_args=["./sequencer.vvp"]' in text
+    assert "$ROOT/build" not in text

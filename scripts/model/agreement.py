@@ -35,23 +35,33 @@ def agreement_pct(model_ns, macro_ns):
 
 
 def macro_deck(deck, header, netlist):
-    """An access deck with the corner's models and cells, its includes and $ROOT resolved."""
-    text = (ROOT / deck).read_text()
-    title, rest = text.split("\n", 1)
-    folder = (ROOT / deck).parent
+    """An access deck with the corner's models and cells and its own includes typed in.
+
+    ngspice lowers the case of netlist lines, so the sequencer's compiled
+    program is reached through a link in the run folder, as signoff does.
+    """
+    path = ROOT / deck
+    title, rest = path.read_text().split("\n", 1)
 
     def include(match):
-        return f".include {(folder / match.group(1)).resolve()}"
+        return (path.parent / match.group(1)).resolve().read_text()
 
     rest, count = re.subn(r"(?m)^\.include\s+(\S+)\s*$", include, rest)
     if count == 0:
         raise CharacteriseError(f"{deck} includes nothing")
-    rest = rest.replace("$ROOT", str(ROOT))
+    rest, linked = re.subn(r'"\$ROOT/build/cosim/sequencer\.vvp"', f'"./{COSIM.name}"', rest)
+    if linked != 1:
+        raise CharacteriseError(f"{deck} does not run build/cosim/sequencer.vvp once")
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
 
 
 def run_macro(folder, range_name, header, netlist):
-    log = characterise.ngspice(folder / f"access_{range_name}", macro_deck(ACCESS_DECKS[range_name], header, netlist))
+    run_folder = folder / f"access_{range_name}"
+    run_folder.mkdir(parents=True, exist_ok=True)
+    link = run_folder / COSIM.name
+    if not link.exists():
+        link.symlink_to(COSIM)
+    log = characterise.ngspice(run_folder, macro_deck(ACCESS_DECKS[range_name], header, netlist))
     times = access_times(log, "t_access_ns")
     cpu = re.findall(r"(?m)^cpu_s = (\S+)\s*$", log)
     print(f"  macro, {range_name} range: reads of {', '.join(f'{value:.4f}' for value in times)} ns"
