@@ -13,7 +13,7 @@ LAUNCH_TABLE := bench/cosim/launch_table.svh
 ROUTED := build/flow/results/ihp-sg13g2/sram_sequencer/base/6_final.spef
 FLOW_SOURCES := rtl/sram_sequencer.sv flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/run.sh flow/timing.tcl
 
-.PHONY: all pattern build layout rules pictures benches flow launch cycle crossings sequencer lock test unit signoff sim clean
+.PHONY: all pattern build layout rules pictures benches flow launch cycle crossings sequencer model-table check-model plots lock test unit signoff sim clean
 
 # Default: the typical functional pattern on the whole macro
 all: pattern
@@ -48,6 +48,10 @@ cycle: build
 crossings: build
 	$(PYTHON) scripts/crossings.py
 
+# Datasheet plots from tt runs of the benches (not run in CI)
+plots: build
+	$(PYTHON) scripts/plots.py
+
 # Retype the whole-macro decks after a change to their generator
 benches:
 	$(PYTHON) scripts/gen_benches.py bench
@@ -72,12 +76,20 @@ sequencer:
 	$(SIGNOFF) sim $(CONFIG) sequencer_bench --corner tt
 	$(SIGNOFF) sim $(CONFIG) sequencer_reset --corner tt
 
+# Stage table of the timed model at every corner and temperature (not run in CI)
+model-table: build
+	$(PYTHON) scripts/model/characterise.py table
+
+# The committed stage table against a fresh characterisation at tt, 27 C
+check-model: build
+	$(PYTHON) scripts/model/characterise.py check
+
 # Refresh the project's copy of the locked limits (not run in CI)
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 # The CI check: unit tests, the layout figures, then the whole sign-off
-test: build unit rules signoff
+test: build unit rules check-model signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
