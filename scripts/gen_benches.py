@@ -11,7 +11,7 @@ WORDS = (0b0011, 0b0101, 0b1100, 0b1010)
 # The low range's pattern keeps 30 ns, because its 0.80 V stretch run lost a read at 21 ns.
 RANGES = {
     "fast": {"supply": "vdd", "mode": 0, "period_ns": 10.0, "pattern_period_ns": 10.0, "tmax_ps": 300},
-    "low": {"supply": "vdd_low", "mode": 1, "period_ns": 21.0, "pattern_period_ns": 30.0, "tmax_ps": 300},
+    "low": {"supply": "vdd_low", "mode": 1, "period_ns": 22.0, "pattern_period_ns": 30.0, "tmax_ps": 300},
 }
 # Trapezoidal integration moved access, energy and standby figures by under 1 % against gear, and write_ratio by 1.1 %
 # (doc/notes/trapezoidal_integration.rst)
