@@ -48,8 +48,8 @@ First review
    * - R7
      - Inverting the replica delay setting moves the model and the transistors alike, so model_agreement cannot catch it.
      - Medium
-     - Not built yet. The model will carry its own test that the committed timing table equals a fresh characterisation.
-     - Listed in signoff/pending (model_agreement, fault_replica_delay_inverted).
+     - ``make check-model`` characterises the model's stages again at tt, 27 C in both ranges, on the same stage benches and netlists as ``make model-table``, and fails when any stage of the committed table differs by more than 2 % (doc/model_table.rst). ``make test`` runs it.
+     - The [[fault]] replica_delay_inverted, whose patch swaps MODE_N and MODE_LOW in the timer's STOP gate, with ``command = "make check-model"``. On a patched copy check-model failed with the replica stage 81.5 % long in the fast range and 41.2 % short in the low range.
    * - R8
      - Counting every device with a supply across it in standby gave 750 nA against 500 nA.
      - High
@@ -115,17 +115,17 @@ Review of the whole macro at typical
      - DONE fell with GO while the timer's SAE and precharge chains were still resetting, so an edge just after DONE fell got DONE back within four gates. An edge while GO was high reloaded the controls under the running access.
      - High
      - DONE is PCH_D with the replica detector and RWL at rest, and PCH_D is the last chain to reset, so DONE stays high until the timer is at rest. The sequencer takes an edge only while GO and DONE are both low and ignores a busy edge whole (doc/notes/done_before_rest.rst).
-     - pattern and access benches at every corner in CI, at the published periods. ``make cycle`` bisected the period on the extracted array at ss_cold to 8.75 ns (fast range) and 19.0 ns (low range), each confirmed at ff_hot, on commit dcebd76's netlists and again on those of commit 55d51c3, and the benches run at the published 10 ns and 21 ns (doc/timing.rst).
+     - pattern and access benches at every corner in CI, at the published periods. ``make cycle`` bisected the period on the extracted array at ss_cold, with the routed sequencer's launch, to 9.00 ns (fast range) and 20.0 ns (low range), each confirmed at ff_hot (commit d6d8726), and the benches run at the published 10 ns and 22 ns (doc/timing.rst, doc/notes/routed_launch_cycle.rst). sequencer_bench on the model sends edges while busy in both ranges and checks that each is ignored whole.
    * - R12
      - With WRITE 0.1 to 0.15 ns behind GO the read path opened and the write was lost. RA 0.2 ns late pulsed the old row's word line.
      - Medium
      - go_delay holds the rise of GO at the core by two long-channel stages and an AND gate, so RA, COL, DIN and WRITE settle first. The fall is not delayed, so a reset or DONE ends the access at once.
-     - skew at ss_cold, with RA, COL, DIN and WRITE behind GO through kit delay gates (rows control_skew and control_skew_applied). The flow's own skew figure comes with the sequencer's flow and is listed in signoff/pending.
+     - skew at ss_cold, with RA, COL, DIN and WRITE behind GO through kit delay gates (rows control_skew and control_skew_applied). The routed sequencer's skew is 0.284 ns with the slow Liberty and 0.119 ns with the fast one (sequencer_flow bench), inside the 0.3 ns that control_skew_applied asks for and the 0.49 ns that the skew run applied in the CI run of commit d3ff8d5. skew_low holds the low range to the routed skew scaled to 0.85 V (R19).
    * - R13
      - The launch delay is one constant a range, taken at the slow corner.
      - Medium
-     - The wrapper reads a launch for each corner and range from bench/cosim/launch_table.svh, which ``make launch`` writes: the kit's typical, slow and fast Liberty in the fast range (slow for sf and fs), and ngspice runs of the kit's cells at each corner's process and low supply, the slower of 0 and 85 C, in the low range. The deck finds its corner from the kit's model parameters. The buffers that the deck simulates are no longer in the launch (doc/notes/launch_per_corner.rst). A launch under 315 ps is applied as 315 ps, because the d_cosim delay may not be shorter than the bench's time step, so the fast-range launch at tt and ff_hot stays pessimistic by 54 and 139 ps.
-     - access benches at every corner; tests/test_launch.py and tests/cases/launch_seq.sp.
+     - The wrapper reads a launch for each corner and range from bench/cosim/launch_table.svh, which ``make launch`` writes. The fast range takes the routed sequencer's CLK-to-GO delay from OpenSTA with the kit's typical, slow and fast Liberty (slow for sf and fs), less the two kit buffers that the deck simulates. The low range takes the same path scaled by the kit cells' measured slow-down at the corner's low supply in ngspice (doc/notes/routed_sequencer.rst). The deck finds its corner from the kit's model parameters. The model reads the same table. A launch under 315 ps is applied as 315 ps, because the d_cosim delay may not be shorter than the bench's time step, so the fast-range launch at ff_hot stays pessimistic by 73 ps.
+     - access benches at every corner; model_agreement, whose model takes the same launch; tests/test_launch.py, tests/test_flow.py and tests/cases/launch_seq.sp.
    * - R14
      - Read energy has 10% margin on estimated wiring.
      - Medium
@@ -139,5 +139,43 @@ Review of the whole macro at typical
    * - R16
      - Access was timed from the start of the CLK source's ramp.
      - Low
-     - The access and pattern benches time each read from CLK at the macro pin crossing half the supply.
-     - access and pattern benches, and the measurement tests in tests/test_benches.py.
+     - The access and pattern benches time each read from CLK at the macro pin crossing half the supply. The model's read access runs from CLK at the pin too: launch, the pin and GO buffers (measured from the CLK pin in bench/model/buffers.sp), decoder, replica, sense and output to Q at half the supply.
+     - access and pattern benches, the measurement tests in tests/test_benches.py, and the model bench, which compares both sides by that definition (model_agreement).
+
+Review of the drawn array
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 35 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R17
+     - CI took 81 to 83 minutes of its 120 before the model and the flow. The operating point of a whole-macro deck fails its direct Newton step and goes on to gmin stepping.
+     - High
+     - Every whole-macro deck sets ``noopiter`` and goes straight to gmin stepping. A signoff sim pair of each deck with and without it, side by side, gave the same figures to five digits: access_fast at tt, 0 and 85 C (t_access 2.2256 to 2.4411 ns, ratios equal), energy at tt (2.4074 pJ) and standby at ff_hot (299.98 nA and 1,331.8 nA), with 8 %, 2.5 % and 5 % less CPU. The standby deck keeps a true operating point. An xtrtol between 1 and 7 was not tried. ``.ci/run`` prints the sum of every run's cpu_s after the wall time.
+     - CI wall time and CPU total in the README.
+   * - R18
+     - An edge inside DONE's fall can be taken by some registers and not others.
+     - Medium
+     - The datasheet gives the window after DONE's fall for each corner and range: from the routed sequencer's DONE paths with a 5 % derate in the fast range, and scaled by the kit cells' measured slow-down with 25 % margin in the low range (bench/cosim/launch_table.svh). The model flags an edge with EN high inside the window, makes Q unknown, and, when either access is a write, every word at a bitwise mix of the two rows and either column select.
+     - sequencer_bench sends five edges inside the window in each range (at the fall and after it, with and without a write on either side), expects the flag and poisons its reference memory the same way.
+   * - R19
+     - go_delay was sized for 1.08 V only, and the sequencer's cells slow more at 0.85 V than its long-channel stages.
+     - Medium
+     - A low-range skew run (skew_low) delays RA, COL, DIN and WRITE through kit delay gates at ss_cold and 0.85 V. It applied 0.935 ns with 0 failures (signoff sim, commit edeed7d), above the routed slow-corner skew scaled to 0.85 V (0.284 ns times 2.336, 0.665 ns). go_delay was left as it is, so the fast-range skew run keeps its margin too.
+     - Rows control_skew_low and control_skew_low_applied (at least 0.8 ns, the scaled skew with 20 % margin); control_skew_applied is unchanged.
+   * - R20
+     - In a write of 0 by WLA the precharge can return while WLA is still high at the far row.
+     - Low
+     - Not built in this revision. The precharge still returns three gates after STOP's delayed copy, and the write driver still holds the RBL at the written level until after WLA and WLB fall. Gating the precharge on the write driver's release changes the write's DONE and so the minimum cycle, the model's table and every whole-macro figure.
+     - Listed in signoff/pending (review_write_end_race).
+   * - R21
+     - The cell is 7.65 by 3.45 um because each device is its own generator cell, and every read swings all 16 RBLs to 0 V.
+     - Medium
+     - Not built in this revision. A cell with shared diffusion needs a new layout script, extraction and a rerun of every whole-macro row.
+     - Listed in signoff/pending (review_cell_area).

@@ -11,7 +11,7 @@ How it was measured
 Results
 -------
 
-Every step that ``make cycle`` ran on the netlists of commit 55d51c3 is listed, the failures too. A failing step lost a read, because the read's CLK edge came while the previous access was still resetting. The slowest access is the slower of the two reads; "none" means that no read of the run returned its data.
+Every step that ``make cycle`` ran on commit d6d8726 (the netlists of commit 55d51c3, the routed sequencer's launch table and the decks' ``noopiter`` option) is listed, the failures too. A failing step lost a read, because the read's CLK edge came while the previous access was still resetting. The slowest access is the slower of the two reads; "none" means that no read of the run returned its data.
 
 .. list-table::
    :header-rows: 1
@@ -30,27 +30,27 @@ Every step that ``make cycle`` ran on the netlists of commit 55d51c3 is listed, 
      - 9.00
      - ss_cold
      - pass
-     - 3.575 ns
+     - 3.758 ns
    * - fast
      - 8.50
      - ss_cold
      - fail
-     - 3.418 ns
+     - none
    * - fast
      - 8.75
      - ss_cold
-     - pass
-     - 3.580 ns
+     - fail
+     - 3.600 ns
    * - fast
-     - 8.75
+     - 9.00
      - ff_hot
      - pass
-     - 1.893 ns
+     - 1.895 ns
    * - low
      - 20.00
      - ss_cold
      - pass
-     - 8.871 ns
+     - 9.315 ns
    * - low
      - 15.00
      - ss_cold
@@ -64,32 +64,24 @@ Every step that ``make cycle`` ran on the netlists of commit 55d51c3 is listed, 
    * - low
      - 19.00
      - ss_cold
-     - pass
-     - 8.822 ns
+     - fail
+     - 8.984 ns
    * - low
-     - 18.00
+     - 19.50
      - ss_cold
      - fail
-     - none
+     - 8.985 ns
    * - low
-     - 18.50
-     - ss_cold
-     - fail
-     - 8.514 ns
-   * - low
-     - 19.00
+     - 20.00
      - ff_hot
-     - pass
-     - 3.943 ns
+     - @@FFLOW@@
 
-The first bisection, on commit dcebd76's netlists, before the output latch, the SAE driver, the gated OK and the longer low-range timer stage (doc/notes/output_latch_access.rst, doc/notes/replica_margin_bench.rst), found the same minima, 8.75 ns and 19.0 ns.
-
-Before the first bisection, the access bench of the low range was also run at 21 ns at sf_cold and fs_hot, at 0 and 85 C (scripts/cycle.py's run at those corners): both passed, with a slowest access of 6.526 ns (sf_cold) and 6.538 ns (fs_hot).
+The bisection before the routed launch, on commit 55d51c3 with the kit flip-flop's launch, found 8.75 ns and 19.0 ns. The routed sequencer's launch is 0.18 ns longer at ss_cold in the fast range and 0.46 ns longer in the low range, and a busy access holds it twice: once before GO rises and once between DONE's rise and GO's fall. That moved both minima by about one bisection step (doc/notes/routed_launch_cycle.rst).
 
 Published timing
 ----------------
 
-The published minimum is the measured one with at least 10 % added, rounded up to a whole nanosecond. The whole-macro benches run at the published periods, except the functional pattern of the low-voltage range, which keeps 30 ns. At 21 ns that pattern passed at ss_cold and 0.85 V (0 failures, slowest read 9.10 ns), but its stretch run at 0.80 V, below the range, lost a read (signoff sim of pattern_low at ss_cold on commit dcebd76's netlists). The stretch row is run at the same period as the range's own row, so both keep 30 ns.
+The published minimum is the measured one with at least 10 % added, rounded up to a whole nanosecond. The whole-macro benches run at the published periods, except the functional pattern of the low-voltage range, which keeps 30 ns. Its stretch run at 0.80 V, below the range, lost a read at 21 ns (signoff sim of pattern_low at ss_cold on commit dcebd76's netlists), and the stretch row runs at the same period as the range's own row.
 
 .. list-table::
    :header-rows: 1
@@ -99,12 +91,12 @@ The published minimum is the measured one with at least 10 % added, rounded up t
      - Published minimum clock period
      - Published minimum CLK low time
    * - Fast (1.08 to 1.32 V)
-     - 8.75 ns
+     - 9.00 ns
      - 10 ns
      - 5 ns
    * - Low-voltage (0.85 to 0.95 V)
-     - 19.0 ns
-     - 21 ns
-     - 10.5 ns
+     - 20.0 ns
+     - 22 ns
+     - 11 ns
 
-These figures come from the schematic periphery with the extracted array and the sequencer in d_cosim with the launch of each corner. The routed sequencer's own delays are not in them yet.
+These figures come from the schematic periphery with the extracted array and the sequencer in d_cosim with the routed launch of each corner (bench/cosim/launch_table.svh).

@@ -4,6 +4,8 @@ sram64x4 is a 256-bit synchronous SRAM hard macro for the IHP SG13G2 process, bu
 
 Reads go through a decoupled two-transistor buffer onto a single-ended read bitline (RBL). A replica bitline times every access, so the word line, the sense-enable pulse and the precharge are ordered inside the macro and not by the clock.
 
+The datasheet, doc/datasheet.md, gives the pins, operating conditions, timing, power, margins, area and views for the engineer who places the macro.
+
 ## Block diagram
 
 ```
@@ -146,14 +148,14 @@ Each access runs from one rising CLK edge to DONE. The sequencer raises GO, the 
 
 | Range | Minimum clock period | Minimum CLK low time | Measured minimum at ss_cold |
 |---|---|---|---|
-| Fast (1.08 to 1.32 V) | 10 ns | 5 ns | 8.75 ns |
-| Low-voltage (0.85 to 0.95 V) | 21 ns | 10.5 ns | 19.0 ns |
+| Fast (1.08 to 1.32 V) | 10 ns | 5 ns | 9.00 ns |
+| Low-voltage (0.85 to 0.95 V) | 22 ns | 11 ns | 20.0 ns |
 
-`make cycle` bisects the clock period of each range with the access bench at ss_cold, at 0 and 85 C, on the extracted array, and confirms the minimum at ff_hot (doc/timing.rst lists every step). The published period adds at least 10 % to the measured minimum, and every whole-macro bench runs at it, except the low range's functional pattern, which keeps 30 ns so that its 0.80 V stretch run (below the range) does not lose a read. The clock keeps a 50 % duty cycle, so the CLK low time is half the period; other duty cycles are not characterised. An edge that comes before the macro is ready is ignored, so a clock faster than the minimum loses accesses.
+`make cycle` bisects the clock period of each range with the access bench at ss_cold, at 0 and 85 C, on the extracted array with the routed sequencer's launch, and confirms the minimum at ff_hot (doc/timing.rst lists every step, on commit d6d8726). The routed launch raised the low range's minimum from 19.0 to 20.0 ns, so its published period went from 21 to 22 ns (doc/notes/routed_launch_cycle.rst). The published period adds at least 10 % to the measured minimum, and every whole-macro bench runs at it, except the low range's functional pattern, which keeps 30 ns so that its 0.80 V stretch run (below the range) does not lose a read. The clock keeps a 50 % duty cycle, so the CLK low time is half the period; other duty cycles are not characterised. An edge that comes before the macro is ready is ignored, so a clock faster than the minimum loses accesses.
 
 Read access is timed from CLK at the macro pin crossing half the supply to the last Q bit crossing half the supply. Q changes only while SAE is high in a read and holds its value through writes and idle cycles.
 
-GO enters the core through a rise delay (go_delay), so RA, COL, DIN and WRITE may arrive up to about 0.5 ns after GO at ss, 1.08 V and 0 C (the skew bench). A reset or DONE ends an access without that delay.
+GO enters the core through a rise delay (go_delay), so RA, COL, DIN and WRITE may arrive up to about 0.5 ns after GO at ss, 1.08 V and 0 C (the skew bench), and up to about 0.9 ns after it at ss, 0.85 V and 0 C (the skew_low bench). The routed sequencer's own skew is 0.284 ns with the slow Liberty. A reset or DONE ends an access without that delay.
 
 The write margin (wm) is VDD minus the WLA level at which the cell flips during a slow ramp. A cell that does not flip is scored as minus the side of its surviving lobe in write bias, so the figure is zero or below and still varies with mismatch.
 
@@ -169,7 +171,7 @@ The sequencer runs in Icarus through ngspice's d_cosim in the whole-macro benche
 | sf_cold | 0.578 | routed, slow Liberty | 1.171 | 2.028 |
 | fs_hot | 0.578 | routed, slow Liberty | 1.218 | 2.110 |
 
-The kit has no skewed Liberty, so sf and fs take the slow one. No launch can be shorter than the d_cosim delay (300 ps) plus the bridges (15 ps), which must be at least the bench's time step, so the fast-range launch at ff_hot is applied longer than the table. The same file gives the window around DONE's fall in which a CLK edge is neither surely taken nor surely ignored, for each range and corner. doc/notes/routed_sequencer.rst has the details, and doc/notes/launch_per_corner.rst the former table. The access figures in this README were made with the former table, in which the fast-range launch was 0.182 ns shorter at ss_cold.
+The kit has no skewed Liberty, so sf and fs take the slow one. No launch can be shorter than the d_cosim delay (300 ps) plus the bridges (15 ps), which must be at least the bench's time step, so the fast-range launch at ff_hot is applied longer than the table. The same file gives the window around DONE's fall in which a CLK edge is neither surely taken nor surely ignored, for each range and corner. doc/notes/routed_sequencer.rst has the details, and doc/notes/launch_per_corner.rst the former table.
 
 The buffers on the d_cosim ports run from their own supply in the benches, and their current is not counted in the read energy.
 
