@@ -74,7 +74,10 @@ Every step that ``make cycle`` ran on commit d6d8726 (the netlists of commit 55d
    * - low
      - 20.00
      - ff_hot
-     - @@FFLOW@@
+     - pass
+     - 4.124 ns
+
+The ff_hot run of the low range at 20.0 ns was run twice: the first time its 85 C run was voided, because ``make build`` rebuilt the sequencer's d_cosim image while it ran, and its 0 C run passed. The row above is the rerun at 0 and 85 C on commit b992024, which differs from d6d8726 in the default low period of the decks and in comments only; ``make cycle`` retypes each deck at its own period.
 
 The bisection before the routed launch, on commit 55d51c3 with the kit flip-flop's launch, found 8.75 ns and 19.0 ns. The routed sequencer's launch is 0.18 ns longer at ss_cold in the fast range and 0.46 ns longer in the low range, and a busy access holds it twice: once before GO rises and once between DONE's rise and GO's fall. That moved both minima by about one bisection step (doc/notes/routed_launch_cycle.rst).
 

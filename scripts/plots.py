@@ -126,15 +126,23 @@ def access_wave(folder, bench, pattern, target):
     names = [name for name in columns if name != "time"]
     if len(names) != 6:
         raise PlotError(f"{path}: expected six waveforms, found {len(names)}")
-    # The read of the written word is the last of the three accesses
+    # The read of the written word is the last access of row 15: its CLK edge is
+    # the last one before WL15's last rise (the clock runs on after it)
     clock = column(columns, names[0], path)
+    word_line = column(columns, names[1], path)
     supply = max(clock)
-    edges = [time[i] for i in range(1, len(time)) if clock[i - 1] < supply / 2 <= clock[i]]
-    if not edges:
-        raise PlotError(f"{path}: CLK never rises")
-    start = edges[-1] - 1.0
-    period = edges[-1] - edges[-2] if len(edges) > 1 else 10.0
-    stop = edges[-1] + 0.8 * period
+
+    def rises(values):
+        return [time[i] for i in range(1, len(time)) if values[i - 1] < supply / 2 <= values[i]]
+
+    edges, word_line_rises = rises(clock), rises(word_line)
+    if len(edges) < 2 or not word_line_rises:
+        raise PlotError(f"{path}: CLK rises {len(edges)} times and WL15 {len(word_line_rises)} times")
+    before = [edge for edge in edges if edge < word_line_rises[-1]]
+    if not before:
+        raise PlotError(f"{path}: no CLK edge before WL15's last rise")
+    start = before[-1] - 1.0
+    stop = before[-1] + 0.8 * (edges[1] - edges[0])
     figure, axes = plt.subplots(len(names), 1, sharex=True, figsize=(WIDTH_IN, HEIGHT_IN + 1.6))
     for axis, name in zip(axes, names):
         shown = [(t, v) for t, v in zip(time, column(columns, name, path)) if start <= t <= stop]

@@ -81,7 +81,7 @@ The read access limit is 4 ns in the fast range and 20 ns in the low-voltage ran
 
 ![Read access against supply](access_supply.png)
 
-The plot above is from `make plots` (sim, commit @@PLOTS_COMMIT@@, extracted, tt, each range over its supply range at 0 and 85 C). The two waveforms below are the read of the written word at tt, 85 C, 1.08 V (fast range) and tt, 0 C, 0.85 V (low range), from the same runs.
+The plot above is from `make plots` (sim, commit b992024, extracted, tt, each range over its supply range at 0 and 85 C). The two waveforms below are the read of the written word at tt, 85 C, 1.08 V (fast range) and tt, 0 C, 0.85 V (low range), from the same runs.
 
 ![Read access waveform, fast range](access_fast_wave.png)
 
@@ -168,7 +168,7 @@ Energy per access at tt, 1.2 V, 27 C, from VDD and VDDA over one clock period, w
 
 ![Write-margin ramp](write_ramp.png)
 
-The butterfly and the ramp are the nominal cell at tt, 0.85 V, 27 C (`make plots`, sim, commit @@PLOTS_COMMIT@@, schematic). The write margin is VDD minus the WLA level at which the cell flips.
+The butterfly and the ramp are the nominal cell at tt, 0.85 V, 27 C (`make plots`, sim, commit b992024, schematic). The write margin is VDD minus the WLA level at which the cell flips.
 
 ## Area
 
@@ -206,6 +206,12 @@ The model's read access against the extracted macro at tt, 27 C (model bench, CI
 |---|---|---|---|---|
 | Fast | @@MODEL_FAST@@ | @@MACRO_FAST@@ | @@AGREE_FAST@@ | 15 % |
 | Low-voltage | @@MODEL_LOW@@ | @@MACRO_LOW@@ | @@AGREE_LOW@@ | 15 % |
+
+## Known limits
+
+- The end of a write is ordered by gate delays, not by logic (design review, section "Review of the drawn array", R20). The precharge returns three gates after the replica timer's delayed STOP, while the write driver holds the written RBLs until after WLA and WLB fall. In the access bench's write of row 15 at ss_cold in the fast range, the precharge turned on 40 ps (85 C) and 130 ps (0 C) before WLB fell; that RBL was driven high, so no cell was disturbed. A write of 0 by WLA at the far row with this order has not been simulated, and the half-select bench times its precharge with an independent pulse. It is listed as open in signoff/pending.
+- The periphery is not drawn, so the outline, its wires and its DRC and LVS are estimates or not done (Area, Verification status).
+- The low-voltage range has no Liberty: its setup and hold times and its DONE window are the fast range's scaled by measured cell ratios (Timing).
 
 ## Verification status
 
