@@ -400,11 +400,32 @@ def standby():
     return "\n".join(lines) + "\n"
 
 
-def cell_checks(memory, when):
-    """Every cell of memory against its value at when."""
-    lines = []
-    for (row, column), value in sorted(memory.items()):
-        lines += check_level(f"v({CELL.format(row=row, column=column)}_q)", when, value)
+def cell_checks(memory, when, cell=CELL):
+    """Every cell of memory against its value at when: the expected memory one row a line, then a loop over it.
+
+    A cell that memory leaves out is marked 2 and not checked (compose would read "0 -1" as 0 - 1). A cell whose node
+    can't be measured counts as a failure.
+    """
+    lines = [f"* expected memory, row 0 first, columns 0 to {COLUMNS - 1} (2: not checked here)"]
+    for row in range(ROWS):
+        lines.append(f"compose expect{row} values " + " ".join(str(memory.get((row, column), 2)) for column in range(COLUMNS)))
+    node = "v(" + cell.format(row="{$&row}", column="{$&column}") + "_q)"
+    lines += [
+        "let row = 0",
+        f"while row < {ROWS}",
+        "  let column = 0",
+        f"  while column < {COLUMNS}",
+        "    let expected = expect{$&row}[column]",
+        "    if expected lt 2",
+        "      let level = -1",
+        f"      meas tran level find {node} at={when:.3f}n",
+        "      let failures = failures + ((level lt -0.5) or ((level gt half) ne expected))",
+        "    end",
+        "    let column = column + 1",
+        "  end",
+        "  let row = row + 1",
+        "end",
+    ]
     return lines
 
 

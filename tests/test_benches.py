@@ -172,3 +172,29 @@ def test_skew_takes_the_smaller_delay_in_either_order(tmp_path, delays):
              *gen_benches.smallest_skew([("v(go)", "v(wr)", "rise", 9.0), ("v(go)", "v(ra)", "fall", 19.0)]), ".endc", ".end"]
     text = run_ngspice(tmp_path, "\n".join(lines) + "\n")
     assert values(text, "skew_ns") == [pytest.approx(0.2, abs=0.002)]
+
+
+def memory_deck(levels, memory):
+    """Static cells xr{row}c{column}_q at the given 0/1 levels (a missing entry has no node), checked against memory."""
+    sources = [f"V{row}_{column} xr{row}c{column}_q 0 {1.2 * level}" for (row, column), level in sorted(levels.items())]
+    body = gen_benches.cell_checks(memory, 5.0, cell="xr{row}c{column}")
+    return "\n".join(["* static cells", *sources, ".tran 1n 10n", ".control", "run", "let half = 0.6",
+                      "let failures = 0", *body, 'echo "failures = $&failures"', ".endc", ".end"]) + "\n"
+
+
+@pytest.mark.parametrize("case", ["same", "one flipped", "unchecked cell wrong", "node missing"])
+def test_every_cell_is_checked_against_the_memory(tmp_path, case):
+    memory = gen_benches.checkerboard()
+    levels = dict(memory)
+    expected = 0
+    if case == "one flipped":
+        levels[(15, 3)] ^= 1
+        expected = 1
+    elif case == "unchecked cell wrong":
+        levels[(7, 9)] ^= 1
+        del memory[(7, 9)]
+    elif case == "node missing":
+        del levels[(0, 15)]
+        expected = 1
+    text = run_ngspice(tmp_path, memory_deck(levels, memory))
+    assert values(text, "failures") == [expected]

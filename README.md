@@ -138,7 +138,7 @@ make          # builds the netlists and the sequencer, runs the typical function
 make test     # unit tests and the whole sign-off, as CI runs them
 ```
 
-`make sim BENCH=access_fast CORNER=ss_cold` runs one bench at one corner while you work. `make benches` retypes the whole-macro benches after a change to scripts/gen_benches.py.
+`make sim BENCH=access_fast CORNER=ss_cold` runs one bench at one corner while you work. `make benches` retypes the whole-macro benches after a change to scripts/gen_benches.py. Where a bench checks every cell (pattern, reset_write, skew, skew_low), it types the expected memory one row a line and checks it in a loop over rows and columns in its control block.
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending, which CI prints.
 
