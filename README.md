@@ -33,7 +33,7 @@ The datasheet, doc/datasheet.md, gives the pins, operating conditions, timing, p
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit d3ff8d5 (`signoff run` of both configurations, whole, with an empty HOME). signoff/sram_array.toml ended SIGNOFF PASS, and signoff/sram64x4.toml ended SIGNOFF OPEN: every row was met but the six rows of the model and the sequencer, which are not built yet and stand in signoff/pending, and the planted fault was caught. The whole-macro rows ran on the array as extracted from its layout (capacitance only) with the schematic periphery and its estimated wires, and the sequencer in d_cosim with the launch of each corner. The bit-cell rows (snm, wm, halfselect) and the mismatch bench ran on the schematic. The worst value over the corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and temperatures that each row names is shown. The commits after d3ff8d5 change comments, documents, the scripts of `make cycle` and `make crossings`, which CI does not run, and the mismatch bench's check of its 15 held cells, which became one loop over their nodes (a `signoff sim` run of it at tt gave the same ratios, and a copy of the deck with one held cell preloaded the other way printed its failure).
+Every figure below comes from one `.ci/run` on a clean clone of commit 84537f0 (`signoff run` of both configurations, whole, with an empty HOME). Both signoff/sram_array.toml and signoff/sram64x4.toml ended SIGNOFF PASS, and the four planted faults were caught. signoff/pending lists four items of the project's own, which gate nothing: the mismatch bench's cost and the CI time (Simulation cost), and the review's R20 and R21 (doc/design_review.rst). The whole-macro rows ran on the array as extracted from its layout (capacitance only) with the schematic periphery and its estimated wires, and the sequencer in d_cosim with the routed launch of each corner. The bit-cell rows (snm, wm, halfselect) and the mismatch bench ran on the schematic. The worst value over the corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and temperatures that each row names is shown. The commits after 84537f0 change documents and add the pending row ci_wall_time.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
@@ -41,50 +41,60 @@ Every figure below comes from one `.ci/run` on a clean clone of commit d3ff8d5 (
 | Functional pattern, fast range, every corner | 0 failures | 0 | all five corners | met, extracted array |
 | Functional pattern, low-voltage range, every corner | 0 failures | 0 | all five corners | met, extracted array |
 | Functional pattern at 0.80 V, ss_cold (stretch) | 0 failures | 0 | ss_cold | met, extracted array |
-| Read access, fast range | at most 4 ns | 3.56 ns | ss_cold, 85 C | met, extracted array |
-| Read access, fast range (stretch) | at most 2.5 ns | 3.56 ns | ss_cold, 85 C | missed, extracted array (stretch, gates nothing) |
-| Read access, low-voltage range | at most 20 ns | 8.85 ns | ss_cold, 0 C | met, extracted array |
+| Read access, fast range | at most 4 ns | 3.75 ns | ss_cold, 85 C | met, extracted array |
+| Read access, fast range (stretch) | at most 2.5 ns | 3.75 ns | ss_cold, 85 C | missed, extracted array (stretch, gates nothing) |
+| Read access, low-voltage range | at most 20 ns | 9.31 ns | ss_cold, 0 C | met, extracted array |
 | Hold SNM at 0.85 V, mean minus 3 sigma of 40 samples | at least 50 mV | 296 mV | ff_hot, 85 C | met, schematic cell |
 | Write margin at 0.85 V, mean minus 3 sigma of 40 samples | at least 100 mV | 338 mV | sf_cold, 0 C | met, schematic cell |
 | Half-select flips at 0.85 V, 40 samples | 0 | 0 in 200 runs | all five corners | met, schematic cell |
 | Array standby current, ff, 85 C, 0.95 V | at most 500 nA | 300 nA | ff_hot | met, extracted array |
 | Read energy, tt, 1.2 V, 27 C | at most 2.5 pJ | 2.41 pJ | tt | met, extracted array |
-| Model read access against the extracted macro | at most 15 % | not built | | open |
-| Sequencer bench, reset test, routed slack and route | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | | open |
+| Model read access against the extracted macro (model_agreement) | at most 15 % | 0.064 % (model 5.7550 ns, macro 5.7513 ns, low range); 0.024 % fast (2.3750 and 2.3756 ns) | tt, 27 C | met, model against extracted array |
+| Sequencer bench on the model (sequencer_bench) | 0 failures | 0 in 3,864 accesses | tt | met, model |
+| Reset test in Icarus (sequencer_reset) | 0 unknowns | 0 | tt | met, model |
+| Routed sequencer, slack with a 5 % derate (sequencer_slack_slow, sequencer_slack_fast) | no negative slack | 0.167 ns slow, 0.124 ns fast | slow | met, routed |
+| Routed sequencer, route violations (sequencer_route) | 0 | 0 | | met, routed |
 
 The project adds rows of its own on the same runs:
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| replica_ratio, word line to STOP over word line to the slowest discharging sense output, nominal devices (access benches) | at least 1.2 | 1.79 fast (ss_cold, 0 C), 2.07 low (ss_cold, 0 C) | met, extracted array |
-| write_ratio, word-line pulse over the slowest written cell's flip (access benches) | at least 1.2 | 3.32 fast (sf_cold, 85 C), 4.17 low (ss_cold, 0 C) | met, extracted array |
+| replica_ratio, word line to STOP over word line to the slowest discharging sense output, nominal devices (access benches) | at least 1.2 | 1.79 fast (ss_cold, 0 C), 2.08 low (ss_cold, 0 C) | met, extracted array |
+| write_ratio, word-line pulse over the slowest written cell's flip (access benches) | at least 1.2 | 3.32 fast (sf_cold, 85 C), 4.16 low (ss_cold, 0 C) | met, extracted array |
 | replica_ratio over mismatch, one column beside the replica column, mean minus 3 sigma of 40 samples | at least 1.2 | 1.25 fast (ss_cold), 1.27 low (ss_cold) | met, schematic column with the drawn array's line loads |
 | write_ratio over mismatch, the same bench | at least 1.2 | 5.30 fast (ss_cold), 6.08 low (ss_cold) | met, the same |
 | reset_write at tt: unaddressed cells kept, word old or new whole, read after the reset correct | 0 failures | 0 | met, extracted array |
-| skew at ss_cold: RA, COL, DIN and WRITE behind GO, a write and two reads, every cell checked | 0 failures, skew at least 0.3 ns | 0 failures at a skew of 0.49 ns | met, extracted array |
+| skew at ss_cold: RA, COL, DIN and WRITE behind GO, a write and two reads, every cell checked | 0 failures, skew at least 0.3 ns | 0 failures at a skew of 0.494 ns | met, extracted array |
+| skew_low at ss_cold, 0.85 V: the same with the routed skew scaled to 0.85 V | 0 failures, skew at least 0.8 ns | 0 failures at a skew of 0.933 ns | met, extracted array |
+| The routed sequencer's largest skew of RA, COL, DIN, WRITE or MODE_LOW behind GO (sequencer_flow) | inside the skew that the skew run holds | 0.2845 ns slow, 0.1191 ns fast, against 0.494 ns held | met, routed |
 | Hold current of the drawn array alone, extracted, at tt, ss_cold and ff_hot (signoff/sram_array.toml) | at most 500 nA | 276 nA (ff_hot, 0.95 V) | met, extracted |
+| check-model: the committed stage table against a fresh characterisation at tt, both ranges (`make check-model`) | within 2 % | every stage equal to four digits | met, extracted array |
 
-The fast-range access at ss_cold and 85 C leaves 0.44 ns under 4 ns for the routed sequencer's launch, where 0.3 ns was asked for and 3.6 ns aimed at. It was 3.75 ns before the output latch was rebuilt, the SAE driver grew and the write driver's OK gate was kept low in reads (doc/notes/output_latch_access.rst). The read energy is 3.7 % under its limit. The timer's low-range delay gained a longer stage, because the mismatch bench had put replica_ratio_low at ss_cold at 1.19, under its 1.2 limit (doc/notes/replica_margin_bench.rst).
+The fast-range access at ss_cold and 85 C leaves 0.255 ns under 4 ns. It took 3.56 ns before the routed sequencer's launch replaced the one-flip-flop launch (doc/notes/routed_launch_cycle.rst), and 3.75 ns before the output latch was rebuilt, the SAE driver grew and the write driver's OK gate was kept low in reads (doc/notes/output_latch_access.rst). The read energy is 3.7 % under its limit. The timer's low-range delay gained a longer stage, because the mismatch bench had put replica_ratio_low at ss_cold at 1.19, under its 1.2 limit (doc/notes/replica_margin_bench.rst).
 
-At the tt corner the read access is 2.27 ns at 0 C and 2.44 ns at 85 C in the fast range, and 5.45 ns and 5.52 ns in the low range (access_fast and access_low, same CI run). The pattern runs at tt and 27 C gave 2.33 ns and 5.49 ns as their slowest reads. The standby bench also prints the current of the whole macro, VDD and VDDA together: 1,332 nA at ff_hot and 0.95 V. The crossings of the ranges that the corners leave out are in doc/crossings.rst (every run passed, on the netlists of commit 55d51c3), and the minimum clock periods in doc/timing.rst (8.75 ns and 19.0 ns at ss_cold on the netlists of commit 55d51c3, as before).
+At the tt corner the read access is 2.33 ns at 0 C and 2.49 ns at 85 C in the fast range, and 5.75 ns and 5.82 ns in the low range (access_fast and access_low, same CI run). The pattern runs at tt and 27 C gave 2.38 ns and 5.78 ns as their slowest reads. The standby bench also prints the current of the whole macro, VDD and VDDA together: 1,332 nA at ff_hot and 0.95 V. The datasheet lists the read access of every corner. The crossings of the ranges that the corners leave out are in doc/crossings.rst (every run passed, on the netlists of commit 55d51c3), and the minimum clock periods in doc/timing.rst (9.00 ns and 20.0 ns at ss_cold, commit d6d8726).
 
 ### Simulation cost
 
-The whole-macro decks integrate with the trapezoidal rule, which moved no figure by more than 0.55% against gear except write_ratio, which moved by 1.1% (doc/notes/trapezoidal_integration.rst). CPU times below are from the same CI run, with eight runs sharing the eight cores.
+The whole-macro decks integrate with the trapezoidal rule, which moved no figure by more than 0.55% against gear except write_ratio, which moved by 1.1% (doc/notes/trapezoidal_integration.rst). CPU times below are from the same CI run, with eight runs sharing the eight cores of an AMD EPYC (family 23) virtual machine.
 
 | Bench | Runs in CI | CPU time of one run |
 |---|---|---|
-| pattern_fast | 5 | 1,749 to 1,903 s (tt 1,867 s) |
-| pattern_low | 6 | 1,867 to 2,018 s (tt 2,018 s) |
-| access_fast, access_low | 20 | 245 to 312 s |
-| energy, standby | 2 | 164 and 131 s |
-| reset_write, skew | 2 | 213 and 269 s |
-| replica_margin | 200 | 16 to 31 s |
-| halfselect | 200 | 13 to 32 s |
-| snm, wm | 800 | 0.25 to 0.54 s and 0.37 to 0.91 s |
+| pattern_fast | 5 | 2,571 to 3,089 s (tt 2,689 s) |
+| pattern_low | 6 | 2,683 to 3,507 s (tt 3,507 s) |
+| access_fast, access_low | 20 | 441 to 567 s |
+| energy, standby | 2 | 417 and 318 s |
+| reset_write, skew, skew_low | 3 | 411, 394 and 479 s |
+| model (stage benches, both access runs of the macro at tt, and the model in Icarus) | 1 | 971 s |
+| replica_margin | 200 | 29 to 57 s |
+| halfselect | 200 | 21 to 42 s |
+| snm, wm | 800 | 0.36 to 1.44 s and 0.54 to 1.26 s |
+| sequencer_bench, sequencer_reset | 2 | Icarus, seconds |
+| sequencer_flow | 1 | 118 s of wall time for the whole flow |
+| `make check-model` (stage benches at tt) | 4 | 44, 46 and about 1 s each for the buffers |
 | array_hold (signoff/sram_array.toml) | 3 | 12 to 13 s |
 
-The `.ci/run` of commit d3ff8d5 took 4,858 s, about 81 minutes on 8 cores: within the 90 minutes set as a limit, but far over the 45 minutes aimed at. The pattern benches are the costliest: each holds the specification's 32 accesses on about 4,200 devices, and their cost goes with the number of accesses, not with the clock period. The mismatch bench took 4,580 s of CPU over its 200 runs in the clean-clone CI run of commit e4abebd (4,997 s of wall time, the same verdicts and figures), and each of its runs still takes two to three times the 10 s aimed at (pending row replica_margin_cost).
+The `.ci/run` of commit 84537f0 took 8,159 s, 136 minutes, on that machine, and its runs printed 60,041 s of CPU time in all (the sum of every cpu_s, which `.ci/run` prints after the wall time). That is over the 120 minutes that CI may take and the 90 minutes set for 8 cores. The CI run of commit d3ff8d5, before the model, the flow and skew_low were added, took 81 minutes on the machine of the earlier runs, where a pattern run took 1,749 to 2,018 s and an access run 245 to 312 s: this machine takes 1.4 to 1.8 times as long a run, and the eleven pattern runs alone, 54 % of the CPU time, take two turns of the eight cores. doc/notes/ci_time.rst has the measurements and what is left to try; signoff/pending lists it as ci_wall_time. The mismatch bench's runs still take three to five times the 10 s aimed at (pending row replica_margin_cost).
 
 ### Wire loads
 

@@ -8,7 +8,7 @@ Every figure below names its source:
 
 | Source | What it is |
 |---|---|
-| CI @@CI@@ | `.ci/run` on a clean clone of commit @@COMMIT@@: `signoff run` of signoff/sram64x4.toml and signoff/sram_array.toml, whole |
+| CI 84537f0 | `.ci/run` on a clean clone of commit 84537f0: `signoff run` of signoff/sram64x4.toml and signoff/sram_array.toml, whole, with an empty HOME. Both ended SIGNOFF PASS. The commits after 84537f0 change documents and add one pending row of the project's own |
 | extracted | the bit-cell array as Magic extracts it from layout/sram_array.tcl (capacitance only), with the schematic periphery and its estimated wires, and the sequencer in d_cosim with the routed launch |
 | schematic | the hand-written netlists of netlist/ |
 | routed | the sequencer after the kit's stock OpenROAD flow, timed in OpenSTA with the kit's Liberty (sequencer_flow bench, `make launch`) |
@@ -73,11 +73,22 @@ Change the supply between the ranges only with EN low, and set MODE for the new 
 
 ### Read access
 
-Read access is timed from CLK at the macro pin crossing half the supply to the last Q bit crossing half the supply. The benches write row 15, read row 0 right after the write, and read the written word back (the farthest row and column select), at the published minimum period. The table gives the slower read at each corner and temperature (CI @@CI@@, extracted).
+Read access is timed from CLK at the macro pin crossing half the supply to the last Q bit crossing half the supply. The benches write row 15, read row 0 right after the write, and read the written word back (the farthest row and column select), at the published minimum period. The table gives the slower read at each corner and temperature (CI 84537f0, extracted).
 
-@@ACCESS_TABLE@@
+| Corner | Temperature | Fast range (MODE 0) | Low-voltage range (MODE 1) |
+|---|---|---|---|
+| tt | 0 C | 2.327 ns | 5.754 ns |
+| tt | 85 C | 2.494 ns | 5.819 ns |
+| ss_cold | 0 C | 3.610 ns | 9.307 ns |
+| ss_cold | 85 C | 3.745 ns | 8.997 ns |
+| ff_hot | 0 C | 1.729 ns | 3.918 ns |
+| ff_hot | 85 C | 1.896 ns | 4.124 ns |
+| sf_cold | 0 C | 3.016 ns | 7.037 ns |
+| sf_cold | 85 C | 3.143 ns | 6.957 ns |
+| fs_hot | 0 C | 3.043 ns | 7.088 ns |
+| fs_hot | 85 C | 3.188 ns | 7.060 ns |
 
-The read access limit is 4 ns in the fast range and 20 ns in the low-voltage range. The slowest fast-range read leaves @@FAST_HEADROOM@@ under 4 ns. The 2.5 ns stretch goal of the fast range is met at tt and ff_hot only.
+The read access limit is 4 ns in the fast range and 20 ns in the low-voltage range. The slowest fast-range read leaves 0.255 ns (ss_cold, 85 C, 3.745 ns) under 4 ns. The 2.5 ns stretch goal of the fast range is met at tt and ff_hot only.
 
 ![Read access against supply](access_supply.png)
 
@@ -123,7 +134,7 @@ The kit's Liberty covers 1.08 and 1.32 V only. In the low-voltage range the sequ
 
 ### Reset
 
-Hold RST_N low for at least two rising CLK edges. The first access is accepted at the third rising CLK edge after RST_N rises. A reset during an access drops GO at once and holds the address and data until the second CLK edge of the reset, so a word being written ends old or new whole and no other word changes (reset_write row, CI @@CI@@, extracted, tt). Q keeps no defined value through a reset until the first read after it completes. The Icarus reset test starts every register unknown and counts @@UNKNOWNS@@ unknown outputs after a two-edge reset (CI @@CI@@, model); with one edge, RA, COL, DIN, WRITE and MODE_LOW stay unknown.
+Hold RST_N low for at least two rising CLK edges. The first access is accepted at the third rising CLK edge after RST_N rises. A reset during an access drops GO at once and holds the address and data until the second CLK edge of the reset, so a word being written ends old or new whole and no other word changes (reset_write row, CI 84537f0, extracted, tt). Q keeps no defined value through a reset until the first read after it completes. The Icarus reset test starts every register unknown and counts 0 unknown outputs after a two-edge reset (CI 84537f0, model); with one edge, RA, COL, DIN, WRITE and MODE_LOW stay unknown.
 
 ## Power
 
@@ -133,7 +144,7 @@ EN low, CLK running, RBLs precharged, checkerboard data, low-voltage range at 0.
 
 | Corner | Temperature | Array (VDDA) | Macro (VDD and VDDA) | Source |
 |---|---|---|---|---|
-| ff_hot | 85 C | @@STANDBY_FF@@ nA | @@STANDBY_FF_TOTAL@@ nA | CI @@CI@@ |
+| ff_hot | 85 C | 300.0 nA | 1,332 nA | CI 84537f0 |
 | fs_hot | 85 C | 94.7 nA | 249 nA | sim, commit edeed7d |
 | tt | 27 C | 3.7 nA | 18.5 nA | sim, commit edeed7d |
 | sf_cold | 0 C | 1.7 nA | 13.4 nA | sim, commit edeed7d |
@@ -143,26 +154,26 @@ The array standby limit is 500 nA at ff, 85 C, 0.95 V.
 
 ### Energy
 
-Energy per access at tt, 1.2 V, 27 C, from VDD and VDDA over one clock period, without the sequencer (energy bench, CI @@CI@@, extracted). The read discharges all 16 RBLs of its row (worst data). The write flips all four bits of its word and drives their four RBLs low.
+Energy per access at tt, 1.2 V, 27 C, from VDD and VDDA over one clock period, without the sequencer (energy bench, CI 84537f0, extracted). The read discharges all 16 RBLs of its row (worst data). The write flips all four bits of its word and drives their four RBLs low.
 
 | Access | Energy |
 |---|---|
-| Read | @@E_READ@@ pJ (limit 2.5 pJ) |
-| Write | @@E_WRITE@@ pJ |
+| Read | 2.408 pJ (limit 2.5 pJ) |
+| Write | 2.816 pJ |
 
 ## Margins
 
 | Figure | Condition | Result | Limit | Source |
 |---|---|---|---|---|
-| Hold SNM (equals read SNM), mean minus 3 sigma of 40 samples | 0.85 V, every corner, 0 and 85 C | @@SNM@@ | at least 50 mV | CI @@CI@@, schematic |
-| Write margin by WLA ramp, mean minus 3 sigma of 40 samples | the same | @@WM@@ | at least 100 mV | CI @@CI@@, schematic |
-| Half-select flips on the written column, 40 samples | 0.85 V, every corner | @@HS@@ | 0 | CI @@CI@@, schematic |
-| Replica ratio (word line to STOP over word line to the slowest sense), mean minus 3 sigma of 40 samples | every corner | @@RR_MM@@ | at least 1.2 | CI @@CI@@, schematic column with the drawn array's line loads |
-| Write ratio (word-line pulse over the slowest flip), mean minus 3 sigma of 40 samples | every corner | @@WR_MM@@ | at least 1.2 | the same |
-| Replica ratio, nominal devices | every corner, 0 and 85 C | @@RR@@ | at least 1.2 | CI @@CI@@, extracted |
-| Write ratio, nominal devices | every corner, 0 and 85 C | @@WR@@ | at least 1.2 | CI @@CI@@, extracted |
-| Skew of RA, COL, DIN and WRITE behind GO that the core holds | ss_cold, fast range | @@SKEW@@ | the routed skew, 0.284 ns (slow Liberty) | CI @@CI@@, extracted |
-| The same, low-voltage range | ss_cold, 0.85 V | @@SKEW_LOW@@ | 0.8 ns, the routed skew scaled to 0.85 V with 20 % margin | CI @@CI@@, extracted |
+| Hold SNM (equals read SNM), mean minus 3 sigma of 40 samples | 0.85 V, every corner, 0 and 85 C | 296 mV (ff_hot, 85 C) | at least 50 mV | CI 84537f0, schematic |
+| Write margin by WLA ramp, mean minus 3 sigma of 40 samples | the same | 338 mV (sf_cold, 0 C) | at least 100 mV | CI 84537f0, schematic |
+| Half-select flips on the written column, 40 samples | 0.85 V, every corner | 0 in 200 runs | 0 | CI 84537f0, schematic |
+| Replica ratio (word line to STOP over word line to the slowest sense), mean minus 3 sigma of 40 samples | every corner | 1.25 fast, 1.27 low (both ss_cold) | at least 1.2 | CI 84537f0, schematic column with the drawn array's line loads |
+| Write ratio (word-line pulse over the slowest flip), mean minus 3 sigma of 40 samples | every corner | 5.30 fast, 6.08 low (both ss_cold) | at least 1.2 | the same |
+| Replica ratio, nominal devices | every corner, 0 and 85 C | 1.79 fast (ss_cold, 0 C), 2.08 low (ss_cold, 0 C) | at least 1.2 | CI 84537f0, extracted |
+| Write ratio, nominal devices | every corner, 0 and 85 C | 3.32 fast (sf_cold, 85 C), 4.16 low (ss_cold, 0 C) | at least 1.2 | CI 84537f0, extracted |
+| Skew of RA, COL, DIN and WRITE behind GO that the core holds | ss_cold, fast range | 0 failures at 0.494 ns applied | the routed skew, 0.284 ns (slow Liberty) | CI 84537f0, extracted |
+| The same, low-voltage range | ss_cold, 0.85 V | 0 failures at 0.933 ns applied | 0.8 ns, the routed skew scaled to 0.85 V with 20 % margin | CI 84537f0, extracted |
 
 ![Hold butterfly](hold_butterfly.png)
 
@@ -175,7 +186,7 @@ The butterfly and the ramp are the nominal cell at tt, 0.85 V, 27 C (`make plots
 | Item | Size | Source |
 |---|---|---|
 | Bit cell | 7.65 x 3.45 um (26.4 um2) | layout/sram_array.tcl |
-| Drawn array with its replica column | 130.9 x 55.6 um, @@AREA@@ um2, @@AREA_BIT@@ um2 a bit | CI @@CI@@, signoff/sram_array.toml |
+| Drawn array with its replica column | 130.9 x 55.6 um, 7,270 um2, 28.4 um2 a bit | CI 84537f0, signoff/sram_array.toml |
 | Routed sequencer | 99 cells, 1,754.5 um2 of cells (65 um core in a 100 um test die) | routed, sequencer_flow bench |
 | Planned macro outline | about 157 x 97 um (15,200 um2, 59 um2 a bit) | estimate, not drawn |
 
@@ -200,12 +211,12 @@ The model has the macro's pins, with VDD and VDDA as real-valued ports, and the 
 iverilog -g2012 -I bench/cosim -I model rtl/sram_sequencer.sv model/sram_core_model.sv model/sram64x4.sv YOUR_BENCH.sv
 ```
 
-The model's read access against the extracted macro at tt, 27 C (model bench, CI @@CI@@):
+The model's read access against the extracted macro at tt, 27 C (model bench, CI 84537f0):
 
 | Range | Model | Extracted macro | Difference | Limit |
 |---|---|---|---|---|
-| Fast | @@MODEL_FAST@@ | @@MACRO_FAST@@ | @@AGREE_FAST@@ | 15 % |
-| Low-voltage | @@MODEL_LOW@@ | @@MACRO_LOW@@ | @@AGREE_LOW@@ | 15 % |
+| Fast | 2.3750 ns | 2.3756 ns | 0.024 % | 15 % |
+| Low-voltage | 5.7550 ns | 5.7513 ns | 0.064 % | 15 % |
 
 ## Known limits
 
@@ -217,11 +228,11 @@ The model's read access against the extracted macro at tt, 27 C (model bench, CI
 
 | Check | Status | Source |
 |---|---|---|
-| DRC of the drawn array, the kit's KLayout deck | @@DRC@@ | CI @@CI@@, signoff/sram_array.toml |
-| LVS of the bit cell, the replica cell and the array | @@LVS@@ | the same |
-| Functional pattern, both ranges, every corner, and at 0.80 V at ss_cold | @@PATTERN@@ | CI @@CI@@, extracted |
-| Sequencer bench on the model | @@SEQ@@ | CI @@CI@@, model |
-| Routed sequencer | slack @@SLACK_SLOW@@ (slow) and @@SLACK_FAST@@ (fast), @@ROUTE@@ route violations | CI @@CI@@, routed |
-| Planted faults | @@FAULTS@@ | CI @@CI@@ |
+| DRC of the drawn array, the kit's KLayout deck | clean on the bit cell, the replica cell and the array (antenna rules not run) | CI 84537f0, signoff/sram_array.toml |
+| LVS of the bit cell, the replica cell and the array | match on all three | the same |
+| Functional pattern, both ranges, every corner, and at 0.80 V at ss_cold | 0 failures in all 11 runs | CI 84537f0, extracted |
+| Sequencer bench on the model | 3,864 accesses, 0 failures | CI 84537f0, model |
+| Routed sequencer | slack 0.167 ns (slow) and 0.124 ns (fast), 0 route violations | CI 84537f0, routed |
+| Planted faults | all four caught: MAL and MAR gates swapped in the bit cell (write_margin, -169 mV), the sequencer's write data inverted (sequencer_bench, 1,810 failures), the replica timer's delay setting inverted (`make check-model` printed "over the 2 % allowed"), and a missing contact in the drawn bit cell (LVS of the bit cell) | CI 84537f0 |
 
 The periphery is not drawn, so it has no DRC or LVS. Its wires are estimated at 0.2 fF/um along the planned outline.
