@@ -11,7 +11,7 @@ Every run is slower on this machine than on the one where CI took 81 minutes (co
 Measured so far
 ---------------
 
-These runs used copies of access_fast at tt, 0 C, two at a time on the idle machine (signoff sim on the netlists of commit 84537f0, outside CI). ``rusage all`` after ``run`` split the deck as it is into 74 s of operating point and 208 s of transient, of which 163 s are device evaluation (5,264 iterations over 1,381 time points).
+These runs used copies of access_fast at tt, 0 C, one to five at a time on a machine running nothing else (the pair of 293 and 245 s side by side) (signoff sim on the netlists of commit 84537f0, outside CI). ``rusage all`` after ``run`` split the deck as it is into 74 s of operating point and 208 s of transient, of which 163 s are device evaluation (5,264 iterations over 1,381 time points).
 
 - A transient operating point, ``optran 0 0 0 20p 4n 0`` before ``run``, found the preloaded cells as set and took the run from 293 to 245 s (operating point 32 s). t_access moved by +0.05 % and replica_ratio by +0.003 %; write_ratio did not move. It is not yet in the decks: each whole-macro deck needs its pair of runs at the corner where its rows bind, as design review R17 asks.
 - ``uic`` with every cell's internal nodes preloaded stopped at the first time point with a timestep too small, after a singular matrix at an internal node of an array device, also with ``rshunt=1e12``.

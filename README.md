@@ -52,7 +52,7 @@ Every figure below comes from one `.ci/run` on a clean clone of commit 84537f0 (
 | Model read access against the extracted macro (model_agreement) | at most 15 % | 0.064 % (model 5.7550 ns, macro 5.7513 ns, low range); 0.024 % fast (2.3750 and 2.3756 ns) | tt, 27 C | met, model against extracted array |
 | Sequencer bench on the model (sequencer_bench) | 0 failures | 0 in 3,864 accesses | tt | met, model |
 | Reset test in Icarus (sequencer_reset) | 0 unknowns | 0 | tt | met, model |
-| Routed sequencer, slack with a 5 % derate (sequencer_slack_slow, sequencer_slack_fast) | no negative slack | 0.167 ns slow, 0.124 ns fast | slow | met, routed |
+| Routed sequencer, slack with a 5 % derate (sequencer_slack_slow, sequencer_slack_fast) | no negative slack | 0.167 ns slow, 0.124 ns fast | fast | met, routed |
 | Routed sequencer, route violations (sequencer_route) | 0 | 0 | | met, routed |
 
 The project adds rows of its own on the same runs:
@@ -70,7 +70,7 @@ The project adds rows of its own on the same runs:
 | Hold current of the drawn array alone, extracted, at tt, ss_cold and ff_hot (signoff/sram_array.toml) | at most 500 nA | 276 nA (ff_hot, 0.95 V) | met, extracted |
 | check-model: the committed stage table against a fresh characterisation at tt, both ranges (`make check-model`) | within 2 % | every stage equal to four digits | met, extracted array |
 
-The fast-range access at ss_cold and 85 C leaves 0.255 ns under 4 ns. It took 3.56 ns before the routed sequencer's launch replaced the one-flip-flop launch (doc/notes/routed_launch_cycle.rst), and 3.75 ns before the output latch was rebuilt, the SAE driver grew and the write driver's OK gate was kept low in reads (doc/notes/output_latch_access.rst). The read energy is 3.7 % under its limit. The timer's low-range delay gained a longer stage, because the mismatch bench had put replica_ratio_low at ss_cold at 1.19, under its 1.2 limit (doc/notes/replica_margin_bench.rst).
+The fast-range access at ss_cold and 85 C leaves 0.255 ns under 4 ns. It was 3.56 ns in the CI run of commit d3ff8d5, before the routed sequencer's launch replaced the one-flip-flop launch (doc/notes/routed_launch_cycle.rst), and 3.75 ns before the output latch was rebuilt, the SAE driver grew and the write driver's OK gate was kept low in reads (doc/notes/output_latch_access.rst). The read energy is 3.7 % under its limit. The timer's low-range delay gained a longer stage, because the mismatch bench had put replica_ratio_low at ss_cold at 1.19, under its 1.2 limit (doc/notes/replica_margin_bench.rst).
 
 At the tt corner the read access is 2.33 ns at 0 C and 2.49 ns at 85 C in the fast range, and 5.75 ns and 5.82 ns in the low range (access_fast and access_low, same CI run). The pattern runs at tt and 27 C gave 2.38 ns and 5.78 ns as their slowest reads. The standby bench also prints the current of the whole macro, VDD and VDDA together: 1,332 nA at ff_hot and 0.95 V. The datasheet lists the read access of every corner. The crossings of the ranges that the corners leave out are in doc/crossings.rst (every run passed, on the netlists of commit 55d51c3), and the minimum clock periods in doc/timing.rst (9.00 ns and 20.0 ns at ss_cold, commit d6d8726).
 
