@@ -22,6 +22,9 @@ FIRST_ACCESS = 4
 EDGE_PS = 100
 # RST_N falls this long after the write's CLK edge, so that GO falls at the core while WL is high at tt
 RESET_WRITE_FALL_NS = 1.4
+# Operating point by a 2 ns transient from the preload, in place of gmin stepping: the same node
+# voltages within 10 uV at a third of the CPU time (doc/notes/ci_time.rst). standby keeps a true one.
+OPERATING_POINT = "optran 0 0 0 20p 2n 0"
 CELL = "xmacro.xcore.xarray.xr{row}c{column}"
 
 
@@ -174,6 +177,7 @@ def checked_run(stimulus, setting, probes):
         ".control",
         "save " + " ".join(f"v(q{bit})" for bit in range(4)) + " v(vdd) " + " ".join(probes) + " "
         + " ".join(f"v({CELL.format(row=row, column=column)}_q)" for row in range(ROWS) for column in range(COLUMNS)),
+        OPERATING_POINT,
         "run",
         "meas tran supply find v(vdd) at=1n",
         "let half = supply / 2",
@@ -276,6 +280,7 @@ def access(range_name, period_ns=None):
         "save " + " ".join([f"v(q{bit})" for bit in range(4)] + ["v(vdd)", "v(clk)", f"v({core(f'wl{row}')})", f"v({core('stop')})"]
                            + [f"v({node}_q) v({node}_qb)" for node in written] + [f"v({node})" for node in sensed]
                            + wave_only),
+        OPERATING_POINT,
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -352,6 +357,7 @@ def energy():
         "",
         ".control",
         "save v(vdd) v(vdda) i(vdd) i(vdda)",
+        OPERATING_POINT,
         "run",
         "",
         "* core and array supplies only; the port buffers stand for the sequencer",
