@@ -33,7 +33,7 @@ The datasheet, doc/datasheet.md, gives the pins, operating conditions, timing, p
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 84537f0 (`signoff run` of both configurations, whole, with an empty HOME). Both signoff/sram_array.toml and signoff/sram64x4.toml ended SIGNOFF PASS, and the four planted faults were caught. signoff/pending lists four items of the project's own, which gate nothing: the mismatch bench's cost and the CI time (Simulation cost), and the review's R20 and R21 (doc/design_review.rst). The whole-macro rows ran on the array as extracted from its layout (capacitance only) with the schematic periphery and its estimated wires, and the sequencer in d_cosim with the routed launch of each corner. The bit-cell rows (snm, wm, halfselect) and the mismatch bench ran on the schematic. The worst value over the corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and temperatures that each row names is shown. The commits after 84537f0 change documents and add the pending row ci_wall_time.
+Every figure below comes from one `.ci/run` on a clean clone of commit 84537f0 (`signoff run` of both configurations, whole, with an empty HOME). Both signoff/sram_array.toml and signoff/sram64x4.toml ended SIGNOFF PASS, and the four planted faults were caught. signoff/pending lists four items of the project's own, which gate nothing: the mismatch bench's cost and the CI time (Simulation cost), and the review's R20 and R21 (doc/design_review.rst). The whole-macro rows ran on the array as extracted from its layout (capacitance only) with the schematic periphery and its estimated wires, and the sequencer in d_cosim with the routed launch of each corner. The bit-cell rows (snm, wm, halfselect) and the mismatch bench ran on the schematic. The worst value over the corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and temperatures that each row names is shown. The commits after 84537f0 change documents, add the pending row ci_wall_time, and find the whole-macro decks' operating points by a short transient (commit 82949cb). The CI run of 82949cb gave the same row figures except replica_margin_fast (1.786), write_time_margin_low (4.160) and model_agreement (0.069 %, the fast range's macro access at 2.3766 ns), and the cost figures below are from that run.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
@@ -76,25 +76,25 @@ At the tt corner the read access is 2.33 ns at 0 C and 2.49 ns at 85 C in the fa
 
 ### Simulation cost
 
-The whole-macro decks integrate with the trapezoidal rule, which moved no figure by more than 0.55% against gear except write_ratio, which moved by 1.1% (doc/notes/trapezoidal_integration.rst). CPU times below are from the same CI run, with eight runs sharing the eight cores of an AMD EPYC (family 23) virtual machine.
+The whole-macro decks integrate with the trapezoidal rule, which moved no figure by more than 0.55% against gear except write_ratio, which moved by 1.1% (doc/notes/trapezoidal_integration.rst). CPU times below are from the clean-clone CI run of commit 82949cb, with eight runs sharing the eight cores of an AMD EPYC (family 23) virtual machine. Every whole-macro deck except standby finds its operating point by a 2 ns transient from its preload (doc/notes/ci_time.rst), and standby keeps a true one.
 
 | Bench | Runs in CI | CPU time of one run |
 |---|---|---|
-| pattern_fast | 5 | 2,571 to 3,089 s (tt 2,689 s) |
-| pattern_low | 6 | 2,683 to 3,507 s (tt 3,507 s) |
-| access_fast, access_low | 20 | 441 to 567 s |
-| energy, standby | 2 | 417 and 318 s |
-| reset_write, skew, skew_low | 3 | 411, 394 and 479 s |
-| model (stage benches, both access runs of the macro at tt, and the model in Icarus) | 1 | 971 s |
-| replica_margin | 200 | 29 to 57 s |
-| halfselect | 200 | 21 to 42 s |
-| snm, wm | 800 | 0.36 to 1.44 s and 0.54 to 1.26 s |
+| pattern_fast | 5 | 1,862 to 2,344 s (tt 1,956 s) |
+| pattern_low | 6 | 2,095 to 2,468 s (tt 2,255 s) |
+| access_fast, access_low | 20 | 266 to 334 s |
+| energy, standby | 2 | 235 and 289 s |
+| reset_write, skew, skew_low | 3 | 302, 350 and 371 s |
+| model (stage benches, both access runs of the macro at tt, and the model in Icarus) | 1 | 810 s |
+| replica_margin | 200 | 28 to 45 s |
+| halfselect | 200 | 21 to 37 s |
+| snm, wm | 800 | 0.33 to 0.63 s and 0.49 to 1.07 s |
 | sequencer_bench, sequencer_reset | 2 | Icarus, seconds |
-| sequencer_flow | 1 | 118 s of wall time for the whole flow |
-| `make check-model` (stage benches at tt) | 4 | 44, 46 and about 1 s each for the buffers |
+| sequencer_flow | 1 | 121 s of wall time for the whole flow |
+| `make check-model` (stage benches at tt) | 4 | 46, 48 and about 1 s each for the buffers |
 | array_hold (signoff/sram_array.toml) | 3 | 12 to 13 s |
 
-The `.ci/run` of commit 84537f0 took 8,159 s, 136 minutes, on that machine, and its runs printed 60,041 s of CPU time in all (the sum of every cpu_s, which `.ci/run` prints after the wall time). That is over the 120 minutes that CI may take and the 90 minutes set for 8 cores. The CI run of commit d3ff8d5, before the model, the flow and skew_low were added, took 81 minutes on the machine of the earlier runs, where a pattern run took 1,749 to 2,018 s and an access run 245 to 312 s: this machine takes 1.4 to 1.8 times as long a run, and the eleven pattern runs alone, 54 % of the CPU time, take two turns of the eight cores. doc/notes/ci_time.rst has the measurements and what is left to try; signoff/pending lists it as ci_wall_time. The mismatch bench's runs still take three to five times the 10 s aimed at (pending row replica_margin_cost).
+The `.ci/run` of commit 82949cb took 5,948 s, 99 minutes, on that machine, and its runs printed 44,807 s of CPU time in all (the sum of every cpu_s, which `.ci/run` prints after the wall time). That is within the 120 minutes that CI may take but over the 90 minutes set for 8 cores, so signoff/pending keeps it as ci_wall_time. The run of commit 84537f0 had taken 136 minutes and 60,041 s of CPU on the same machine. The eleven pattern runs hold 53 % of the CPU time, and the run counts are set by the locked rows. doc/notes/ci_time.rst has the measurements. The mismatch bench's runs still take three to five times the 10 s aimed at (pending row replica_margin_cost).
 
 ### Wire loads
 

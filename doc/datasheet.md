@@ -8,7 +8,7 @@ Every figure below names its source:
 
 | Source | What it is |
 |---|---|
-| CI 84537f0 | `.ci/run` on a clean clone of commit 84537f0: `signoff run` of signoff/sram64x4.toml and signoff/sram_array.toml, whole, with an empty HOME. Both ended SIGNOFF PASS. The commits after 84537f0 change documents and add one pending row of the project's own |
+| CI 84537f0 | `.ci/run` on a clean clone of commit 84537f0: `signoff run` of signoff/sram64x4.toml and signoff/sram_array.toml, whole, with an empty HOME. Both ended SIGNOFF PASS. The commits after 84537f0 change documents, add one pending row of the project's own, and find the whole-macro benches' operating point by a short transient (commit 82949cb). The CI run of 82949cb gave the same row figures except the fast range's replica ratio at ss_cold, 0 C (1.786), the low range's write ratio (4.160) and the model's agreement (0.069 %, macro 2.3766 ns in the fast range), and read access within 0.21 % at every corner |
 | extracted | the bit-cell array as Magic extracts it from layout/sram_array.tcl (capacitance only), with the schematic periphery and its estimated wires, and the sequencer in d_cosim with the routed launch |
 | schematic | the hand-written netlists of netlist/ |
 | routed | the sequencer after the kit's stock OpenROAD flow, timed in OpenSTA with the kit's Liberty (sequencer_flow bench, `make launch`) |
