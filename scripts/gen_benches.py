@@ -125,7 +125,8 @@ def header(title, stimulus, supply, top="sram64x4_tb", reset=None):
     for bit in range(4):
         lines.append(f"CQ{bit} Q{bit} 0 10f")
         lines.append(f"XQ{bit} QL{bit} Q{bit} VDDS 0 sg13g2_buf_1")
-    # The direct Newton step of the operating point always fails here and goes on to gmin stepping, so skip it
+    # The direct Newton step of the operating point always fails here and goes on to gmin stepping, so skip it.
+    # Only standby still takes this path; the other decks' OPERATING_POINT overrides it.
     lines += ["", f".option method={METHOD} reltol=1e-3 noopiter"]
     return lines
 
