@@ -1,4 +1,5 @@
 Half-select test of one written column and its row neighbours
+.include ../netlist/write_driver.sp
 .option method=gear reltol=1e-3
 
 * supplies
@@ -47,11 +48,34 @@ XDEC LO HI LO HI GO HI STOP
 + RWL VDDA VDD 0 row_decoder
 
 * write driver, column select 1, data bit 1 toggling
-XWD LO HI LO LO LO DIN LO LO HI GO RWL
-+ WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
-+ WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
-+ RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
-+ VDD 0 write_driver
+* The control, the four column selects and the four columns of data bit 1, as
+* write_driver wires them. The twelve columns of the other bits drive no cell here.
+XWCTL GO HI RWL OK GOD VDD 0 write_control
+XWS0 GOD HI LO DRVN0 DRV0 ARM0 VDD 0 wd_select
+XWS1 GOD HI HI DRVN1 DRV1 ARM1 VDD 0 wd_select
+XWS2 GOD HI LO DRVN2 DRV2 ARM2 VDD 0 wd_select
+XWS3 GOD HI LO DRVN3 DRV3 ARM3 VDD 0 wd_select
+XWD1 DIN DINB1 DINT1 VDD 0 wd_data
+XWC4 DRVN0 DRV0 ARM0 OK DINT1 DINB1 WLA4 WLB4 RBL4 VDD 0 wd_column
+XWC5 DRVN1 DRV1 ARM1 OK DINT1 DINB1 WLA5 WLB5 RBL5 VDD 0 wd_column
+XWC6 DRVN2 DRV2 ARM2 OK DINT1 DINB1 WLA6 WLB6 RBL6 VDD 0 wd_column
+XWC7 DRVN3 DRV3 ARM3 OK DINT1 DINB1 WLA7 WLB7 RBL7 VDD 0 wd_column
+
+* gates of the twelve columns left out, three on each select's lines and twelve on OK
+* A gate is taken as 1.5 fF per um of width: 2.4 um on DRVN, 2.7 um on DRV, 3 um on ARM and on OK.
+CDRVN0 DRVN0 0 10.8f
+CDRV0 DRV0 0 12.15f
+CARM0 ARM0 0 13.5f
+CDRVN1 DRVN1 0 10.8f
+CDRV1 DRV1 0 12.15f
+CARM1 ARM1 0 13.5f
+CDRVN2 DRVN2 0 10.8f
+CDRV2 DRV2 0 12.15f
+CARM2 ARM2 0 13.5f
+CDRVN3 DRVN3 0 10.8f
+CDRV3 DRV3 0 12.15f
+CARM3 ARM3 0 13.5f
+COK OK 0 54f
 
 * written column 5
 XC0 WL0 VVSS0 WLA5 WLB5 RBL5 VDDA 0 bitcell
@@ -126,19 +150,7 @@ CVV15 VVSS15 0 12f
 XLRWL 0 RWL 0 0 sg13_lv_nmos w=4.8u l=0.13u
 CRWL RWL 0 6f
 
-* column lines of the other columns
-CWLA0 WLA0 0 15.6f
-CWLB0 WLB0 0 15.6f
-CRBL0 RBL0 0 15f
-CWLA1 WLA1 0 15.6f
-CWLB1 WLB1 0 15.6f
-CRBL1 RBL1 0 15f
-CWLA2 WLA2 0 15.6f
-CWLB2 WLB2 0 15.6f
-CRBL2 RBL2 0 15f
-CWLA3 WLA3 0 15.6f
-CWLB3 WLB3 0 15.6f
-CRBL3 RBL3 0 15f
+* column lines of the row neighbours and the written column
 CWLA4 WLA4 0 15f
 CWLB4 WLB4 0 15f
 CWLA5 WLA5 0 6f
@@ -147,30 +159,6 @@ CWLA6 WLA6 0 15f
 CWLB6 WLB6 0 15f
 CWLA7 WLA7 0 15f
 CWLB7 WLB7 0 15f
-CWLA8 WLA8 0 15.6f
-CWLB8 WLB8 0 15.6f
-CRBL8 RBL8 0 15f
-CWLA9 WLA9 0 15.6f
-CWLB9 WLB9 0 15.6f
-CRBL9 RBL9 0 15f
-CWLA10 WLA10 0 15.6f
-CWLB10 WLB10 0 15.6f
-CRBL10 RBL10 0 15f
-CWLA11 WLA11 0 15.6f
-CWLB11 WLB11 0 15.6f
-CRBL11 RBL11 0 15f
-CWLA12 WLA12 0 15.6f
-CWLB12 WLB12 0 15.6f
-CRBL12 RBL12 0 15f
-CWLA13 WLA13 0 15.6f
-CWLB13 WLB13 0 15.6f
-CRBL13 RBL13 0 15f
-CWLA14 WLA14 0 15.6f
-CWLB14 WLB14 0 15.6f
-CRBL14 RBL14 0 15f
-CWLA15 WLA15 0 15.6f
-CWLB15 WLB15 0 15.6f
-CRBL15 RBL15 0 15f
 
 * preload, with every X node discharged as an earlier access of its row leaves it
 * (the deepest charge sharing when WLA or WLB opens)

@@ -25,6 +25,9 @@ RESET_WRITE_FALL_NS = 1.4
 # Operating point by a 2 ns transient from the preload, in place of gmin stepping: the same node
 # voltages within 10 uV at a third of the CPU time (doc/notes/ci_time.rst). standby keeps a true one.
 OPERATING_POINT = "optran 0 0 0 20p 2n 0"
+# The pattern decks judge data only, so they relax ngspice's XSPICE time-step tolerance from 1 to 3:
+# 30 % less CPU, with their slowest read 1.5 % later. Every deck that times the macro keeps 1.
+PATTERN_XTRTOL = 3
 CELL = "xmacro.xcore.xarray.xr{row}c{column}"
 
 
@@ -166,7 +169,7 @@ def pattern_plan(period_ns, mode):
     return stimulus, reads, memory
 
 
-def checked_run(stimulus, setting, probes):
+def checked_run(stimulus, setting, probes, xtrtol=None):
     """Checkerboard preload, the transient, and the start of a control block that saves Q, probes and every cell."""
     supply = setting["supply"]
     lines = ["", "* checkerboard preload"]
@@ -178,6 +181,10 @@ def checked_run(stimulus, setting, probes):
         ".control",
         "save " + " ".join(f"v(q{bit})" for bit in range(4)) + " v(vdd) " + " ".join(probes) + " "
         + " ".join(f"v({CELL.format(row=row, column=column)}_q)" for row in range(ROWS) for column in range(COLUMNS)),
+    ]
+    if xtrtol:
+        lines.append(f"set xtrtol={xtrtol}")
+    lines += [
         OPERATING_POINT,
         "run",
         "meas tran supply find v(vdd) at=1n",
@@ -193,7 +200,7 @@ def pattern(range_name):
     stimulus, reads, memory = pattern_plan(setting["pattern_period_ns"], setting["mode"])
 
     lines = header(f"sram64x4 functional pattern, {range_name} range", stimulus, supply)
-    lines += checked_run(stimulus, setting, ["v(clk)"])
+    lines += checked_run(stimulus, setting, ["v(clk)"], xtrtol=PATTERN_XTRTOL)
     lines += [
         "let slowest = 0",
         "",
