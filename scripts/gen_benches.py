@@ -25,9 +25,10 @@ RESET_WRITE_FALL_NS = 1.4
 # Operating point by a 2 ns transient from the preload, in place of gmin stepping: the same node
 # voltages within 10 uV at a third of the CPU time (doc/notes/ci_time.rst). standby keeps a true one.
 OPERATING_POINT = "optran 0 0 0 20p 2n 0"
-# The pattern decks judge data only, so they relax ngspice's XSPICE time-step tolerance from 1 to 3:
-# 30 % less CPU, with their slowest read 1.5 % later. Every deck that times the macro keeps 1.
-PATTERN_XTRTOL = 3
+# The pattern decks judge data only, so they relax ngspice's XSPICE time-step tolerance from 1: to 3 in
+# the fast range (30 % less CPU, the slowest read 1.5 % later) and to 2 in the low range, where 3 stopped
+# the tt run with a timestep too small (doc/notes/ci_time.rst). Every deck that times the macro keeps 1.
+PATTERN_XTRTOL = {"fast": 3, "low": 2}
 CELL = "xmacro.xcore.xarray.xr{row}c{column}"
 
 
@@ -200,7 +201,7 @@ def pattern(range_name):
     stimulus, reads, memory = pattern_plan(setting["pattern_period_ns"], setting["mode"])
 
     lines = header(f"sram64x4 functional pattern, {range_name} range", stimulus, supply)
-    lines += checked_run(stimulus, setting, ["v(clk)"], xtrtol=PATTERN_XTRTOL)
+    lines += checked_run(stimulus, setting, ["v(clk)"], xtrtol=PATTERN_XTRTOL[range_name])
     lines += [
         "let slowest = 0",
         "",
