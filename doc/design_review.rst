@@ -157,8 +157,8 @@ Review of the drawn array
    * - R17
      - CI took 81 to 83 minutes of its 120 before the model and the flow. The operating point of a whole-macro deck fails its direct Newton step and goes on to gmin stepping.
      - High
-     - Every whole-macro deck except standby finds its operating point by a 2 ns transient from its preload (``optran 0 0 0 20p 2n 0`` before ``run``, commit 82949cb), which left every node within 10 uV of the gmin-stepped solution at tt, ss_cold and ff_hot at a third of its CPU time. Against the CI run of 84537f0, the CI run of 82949cb gave the same figures at the corners where the rows bind, except replica_margin_fast (1.79138 to 1.78596, -0.30 %), write_time_margin_low (4.15999 to 4.16007) and the model's fast-range macro access (2.3756 to 2.3766 ns), and every access figure elsewhere within 0.53 % (doc/notes/ci_time.rst). Before that, every whole-macro deck set ``noopiter`` and went straight to gmin stepping. A signoff sim pair of each deck with and without it, side by side, gave the same figures to five digits: access_fast at tt, 0 and 85 C (t_access 2.2256 to 2.4411 ns, ratios equal), energy at tt (2.4074 pJ) and standby at ff_hot (299.98 nA and 1,331.8 nA), with 8 %, 2.5 % and 5 % less CPU. The standby deck keeps a true operating point. An xtrtol of 3 was measured against trtol 1 on access_fast at tt, 0 and 85 C (signoff sim of a copy of the deck with ``set xtrtol=3`` before ``run``, against the same deck at 1.2 V from ``make plots``, commit b992024): it saved 13 to 17 % of the CPU but moved t_access by +1.0 to +1.6 %, replica_ratio by +0.7 to +3.3 % and write_ratio by +3.6 to +4.5 %, over the 0.5 % allowed, so no deck takes it and the rest were not tried. ``.ci/run`` prints the sum of every run's cpu_s after the wall time. The clean-clone CI run of commit 84537f0 passed but took 136 minutes (60,041 s of CPU) on a machine that runs each deck 1.4 to 1.8 times as long. On the same machine, with the transient operating point and the robustness rows started ahead of the mismatch runs, the CI run of commit 82949cb passed in 99 minutes (44,807 s of CPU), so the case stays open. ``uic`` does not start.
-     - CI wall time and CPU total in the README; pending row ci_wall_time.
+     - Every whole-macro deck except standby finds its operating point by a 2 ns transient from its preload (``optran 0 0 0 20p 2n 0`` before ``run``, commit 82949cb), which left every node within 10 uV of the gmin-stepped solution at tt, ss_cold and ff_hot at a third of its CPU time. Against the CI run of 84537f0, the CI run of 82949cb gave the same figures at the corners where the rows bind, except replica_margin_fast (1.79138 to 1.78596, -0.30 %), write_time_margin_low (4.15999 to 4.16007) and the model's fast-range macro access (2.3756 to 2.3766 ns), and every access figure elsewhere within 0.53 % (doc/notes/ci_time.rst). Before that, every whole-macro deck set ``noopiter`` and went straight to gmin stepping. A signoff sim pair of each deck with and without it, side by side, gave the same figures to five digits: access_fast at tt, 0 and 85 C (t_access 2.2256 to 2.4411 ns, ratios equal), energy at tt (2.4074 pJ) and standby at ff_hot (299.98 nA and 1,331.8 nA), with 8 %, 2.5 % and 5 % less CPU. The standby deck keeps a true operating point. An xtrtol of 3 was measured against trtol 1 on access_fast at tt, 0 and 85 C (signoff sim of a copy of the deck with ``set xtrtol=3`` before ``run``, against the same deck at 1.2 V from ``make plots``, commit b992024): it saved 13 to 17 % of the CPU but moved t_access by +1.0 to +1.6 %, replica_ratio by +0.7 to +3.3 % and write_ratio by +3.6 to +4.5 %, over the 0.5 % allowed, so no deck that times the macro takes it. The pattern decks, whose rows count failures and hold no timing, run at an xtrtol of 3 in the fast range (commit bf04118: 30 % less CPU at tt, 0 failures, the slowest read 1.5 % later) and 2 in the low range (commit b0b7686), because 3 stopped the low range's tt run in CI with a timestep too small. The half-select bench keeps only the write-driver slices of its data bit (bf04118), a third less CPU with 0 flips in all 200 runs. ``.ci/run`` prints the sum of every run's cpu_s after the wall time. The clean-clone CI run of commit 84537f0 passed but took 136 minutes (60,041 s of CPU) on a machine that runs each deck 1.4 to 1.8 times as long. On the same machine, with the transient operating point and the robustness rows started ahead of the mismatch runs, the CI run of commit 82949cb passed in 99 minutes (44,807 s of CPU). The clean-clone CI run of commit b0b7686 passed in 52 minutes (22,884 s of CPU) on an 8-core AMD EPYC (family 25) machine, with every row figure unchanged; the same savings taken off the run of 82949cb give about 85 minutes on the slower machine, an estimate (doc/notes/ci_time.rst). ``uic`` does not start.
+     - CI wall time and CPU total in the README.
    * - R18
      - An edge inside DONE's fall can be taken by some registers and not others.
      - Medium

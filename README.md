@@ -33,7 +33,7 @@ The datasheet, doc/datasheet.md, gives the pins, operating conditions, timing, p
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 84537f0 (`signoff run` of both configurations, whole, with an empty HOME). Both signoff/sram_array.toml and signoff/sram64x4.toml ended SIGNOFF PASS, and the four planted faults were caught. signoff/pending lists four items of the project's own, which gate nothing: the mismatch bench's cost and the CI time (Simulation cost), and the review's R20 and R21 (doc/design_review.rst). The whole-macro rows ran on the array as extracted from its layout (capacitance only) with the schematic periphery and its estimated wires, and the sequencer in d_cosim with the routed launch of each corner. The bit-cell rows (snm, wm, halfselect) and the mismatch bench ran on the schematic. The worst value over the corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and temperatures that each row names is shown. The commits after 84537f0 change documents, add the pending row ci_wall_time, and find the whole-macro decks' operating points by a short transient (commit 82949cb). The CI run of 82949cb gave the same row figures except replica_margin_fast (1.786), write_time_margin_low (4.160) and model_agreement (0.069 %, the fast range's macro access at 2.3766 ns), and the cost figures below are from that run.
+Every figure below comes from one `.ci/run` on a clean clone of commit 84537f0 (`signoff run` of both configurations, whole, with an empty HOME). Both signoff/sram_array.toml and signoff/sram64x4.toml ended SIGNOFF PASS, and the four planted faults were caught. signoff/pending lists three items of the project's own, which gate nothing: the mismatch bench's cost (Simulation cost), and the review's R20 and R21 (doc/design_review.rst). The whole-macro rows ran on the array as extracted from its layout (capacitance only) with the schematic periphery and its estimated wires, and the sequencer in d_cosim with the routed launch of each corner. The bit-cell rows (snm, wm, halfselect) and the mismatch bench ran on the schematic. The worst value over the corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and temperatures that each row names is shown. The commits after 84537f0 change documents, find the whole-macro decks' operating points by a short transient (commit 82949cb), run the pattern decks at a looser time-step tolerance and trim the half-select bench's write driver to the slices of its data bit (commits bf04118 and b0b7686). The CI runs of 82949cb and b0b7686 gave the same row figures, to the digits given here, and the same as 84537f0 except replica_margin_fast (1.786), write_time_margin_low (4.160) and model_agreement (0.069 %, the fast range's macro access at 2.3766 ns). The pattern and half-select rows and the cost figures below are from the CI run of b0b7686.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
@@ -72,29 +72,29 @@ The project adds rows of its own on the same runs:
 
 The fast-range access at ss_cold and 85 C leaves 0.255 ns under 4 ns. It was 3.56 ns in the CI run of commit d3ff8d5, before the routed sequencer's launch replaced the one-flip-flop launch (doc/notes/routed_launch_cycle.rst), and 3.75 ns before the output latch was rebuilt, the SAE driver grew and the write driver's OK gate was kept low in reads (doc/notes/output_latch_access.rst). The read energy is 3.7 % under its limit. The timer's low-range delay gained a longer stage, because the mismatch bench had put replica_ratio_low at ss_cold at 1.19, under its 1.2 limit (doc/notes/replica_margin_bench.rst).
 
-At the tt corner the read access is 2.33 ns at 0 C and 2.49 ns at 85 C in the fast range, and 5.75 ns and 5.82 ns in the low range (access_fast and access_low, same CI run). The pattern runs at tt and 27 C gave 2.38 ns and 5.78 ns as their slowest reads. The standby bench also prints the current of the whole macro, VDD and VDDA together: 1,332 nA at ff_hot and 0.95 V. The datasheet lists the read access of every corner. The crossings of the ranges that the corners leave out are in doc/crossings.rst (every run passed, on the netlists of commit 55d51c3), and the minimum clock periods in doc/timing.rst (9.00 ns and 20.0 ns at ss_cold, commit d6d8726).
+At the tt corner the read access is 2.33 ns at 0 C and 2.49 ns at 85 C in the fast range, and 5.75 ns and 5.82 ns in the low range (access_fast and access_low, same CI run). The pattern runs at tt and 27 C gave 2.42 ns and 5.87 ns as their slowest reads, at the looser tolerance of the pattern decks (2.38 ns and 5.77 ns at the tolerance of the access benches). The standby bench also prints the current of the whole macro, VDD and VDDA together: 1,332 nA at ff_hot and 0.95 V. The datasheet lists the read access of every corner. The crossings of the ranges that the corners leave out are in doc/crossings.rst (every run passed, on the netlists of commit 55d51c3), and the minimum clock periods in doc/timing.rst (9.00 ns and 20.0 ns at ss_cold, commit d6d8726).
 
 ### Simulation cost
 
-The whole-macro decks integrate with the trapezoidal rule, which moved no figure by more than 0.55% against gear except write_ratio, which moved by 1.1% (doc/notes/trapezoidal_integration.rst). CPU times below are from the clean-clone CI run of commit 82949cb, with eight runs sharing the eight cores of an AMD EPYC (family 23) virtual machine. Every whole-macro deck except standby finds its operating point by a 2 ns transient from its preload (doc/notes/ci_time.rst), and standby keeps a true one.
+The whole-macro decks integrate with the trapezoidal rule, which moved no figure by more than 0.55% against gear except write_ratio, which moved by 1.1% (doc/notes/trapezoidal_integration.rst). Every whole-macro deck except standby finds its operating point by a 2 ns transient from its preload, and standby keeps a true one. ngspice holds its time-step tolerance at 1 in a deck with XSPICE devices. The pattern decks, whose rows count failures and hold no timing, loosen it to 3 in the fast range and 2 in the low range, where 3 stopped a run with a timestep too small. Every deck that times the macro keeps 1 (doc/notes/ci_time.rst). CPU times below are from the clean-clone CI run of commit b0b7686, with eight runs sharing the eight cores of an AMD EPYC (family 25) virtual machine.
 
 | Bench | Runs in CI | CPU time of one run |
 |---|---|---|
-| pattern_fast | 5 | 1,862 to 2,344 s (tt 1,956 s) |
-| pattern_low | 6 | 2,095 to 2,468 s (tt 2,255 s) |
-| access_fast, access_low | 20 | 266 to 334 s |
-| energy, standby | 2 | 235 and 289 s |
-| reset_write, skew, skew_low | 3 | 302, 350 and 371 s |
-| model (stage benches, both access runs of the macro at tt, and the model in Icarus) | 1 | 810 s |
-| replica_margin | 200 | 28 to 45 s |
-| halfselect | 200 | 21 to 37 s |
-| snm, wm | 800 | 0.33 to 0.63 s and 0.49 to 1.07 s |
+| pattern_fast | 5 | 986 to 1,039 s (tt 1,011 s) |
+| pattern_low | 6 | 1,080 to 1,318 s (tt 1,318 s) |
+| access_fast, access_low | 20 | 166 to 198 s |
+| energy, standby | 2 | 147 and 113 s |
+| reset_write, skew, skew_low | 3 | 163, 200 and 208 s |
+| model (stage benches, both access runs of the macro at tt, and the model in Icarus) | 1 | 469 s |
+| replica_margin | 200 | 14.6 to 22.9 s |
+| halfselect | 200 | 8.4 to 13.9 s |
+| snm, wm | 800 | 0.2 to 0.4 s and 0.3 to 0.5 s |
 | sequencer_bench, sequencer_reset | 2 | Icarus, seconds |
-| sequencer_flow | 1 | 121 s of wall time for the whole flow |
-| `make check-model` (stage benches at tt) | 4 | 46, 48 and about 1 s each for the buffers |
-| array_hold (signoff/sram_array.toml) | 3 | 12 to 13 s |
+| sequencer_flow | 1 | 80 s of wall time for the whole flow |
+| `make check-model` (stage benches at tt) | 4 | 34 and 37 s for the core benches of the two ranges; the buffer benches print no CPU time |
+| array_hold (signoff/sram_array.toml) | 3 | 9.4 to 10.4 s |
 
-The `.ci/run` of commit 82949cb took 5,948 s, 99 minutes, on that machine, and its runs printed 44,807 s of CPU time in all (the sum of every cpu_s, which `.ci/run` prints after the wall time). That is within the 120 minutes that CI may take but over the 90 minutes set for 8 cores, so signoff/pending keeps it as ci_wall_time. The run of commit 84537f0 had taken 136 minutes and 60,041 s of CPU on the same machine. The eleven pattern runs hold 53 % of the CPU time, and the run counts are set by the locked rows. doc/notes/ci_time.rst has the measurements. The mismatch bench's runs still take three to five times the 10 s aimed at (pending row replica_margin_cost).
+The `.ci/run` of commit b0b7686 took 3,112 s, 52 minutes, on that machine, and its runs printed 22,884 s of CPU time in all (the sum of every cpu_s, which `.ci/run` prints after the wall time). On the slower 8-core AMD EPYC (family 23) machine of the earlier runs, the CI run of 82949cb had taken 99 minutes and 44,807 s of CPU, and the run of 84537f0 136 minutes. The same savings taken off the run of 82949cb give about 85 minutes there, an estimate and not a run. The eleven pattern runs hold 54 % of the CPU time, and the run counts are set by the locked rows. doc/notes/ci_time.rst has the measurements. The mismatch bench's runs still take 1.5 to 2.3 times the 10 s aimed at on this machine (pending row replica_margin_cost).
 
 ### Wire loads
 

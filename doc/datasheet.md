@@ -9,6 +9,7 @@ Every figure below names its source:
 | Source | What it is |
 |---|---|
 | CI 84537f0 | `.ci/run` on a clean clone of commit 84537f0: `signoff run` of signoff/sram64x4.toml and signoff/sram_array.toml, whole, with an empty HOME. Both ended SIGNOFF PASS. The commits after 84537f0 change documents, add one pending row of the project's own, and find the whole-macro benches' operating point by a short transient (commit 82949cb). The CI run of 82949cb gave the same row figures except the fast range's replica ratio at ss_cold, 0 C (1.786), the low range's write ratio (4.160) and the model's agreement (0.069 %, macro 2.3766 ns in the fast range), and read access within 0.21 % at every corner |
+| CI b0b7686 | the same on a clean clone of commit b0b7686, which runs the pattern benches at a looser time-step tolerance and gives the half-select bench only the write-driver slices of its data bit. Both ended SIGNOFF PASS, with the row figures of the CI run of 82949cb to the digits given here |
 | extracted | the bit-cell array as Magic extracts it from layout/sram_array.tcl (capacitance only), with the schematic periphery and its estimated wires, and the sequencer in d_cosim with the routed launch |
 | schematic | the hand-written netlists of netlist/ |
 | routed | the sequencer after the kit's stock OpenROAD flow, timed in OpenSTA with the kit's Liberty (sequencer_flow bench, `make launch`) |
@@ -167,7 +168,7 @@ Energy per access at tt, 1.2 V, 27 C, from VDD and VDDA over one clock period, w
 |---|---|---|---|---|
 | Hold SNM (equals read SNM), mean minus 3 sigma of 40 samples | 0.85 V, every corner, 0 and 85 C | 296 mV (ff_hot, 85 C) | at least 50 mV | CI 84537f0, schematic |
 | Write margin by WLA ramp, mean minus 3 sigma of 40 samples | the same | 338 mV (sf_cold, 0 C) | at least 100 mV | CI 84537f0, schematic |
-| Half-select flips on the written column, 40 samples | 0.85 V, every corner | 0 in 200 runs | 0 | CI 84537f0, schematic |
+| Half-select flips on the written column, 40 samples | 0.85 V, every corner | 0 in 200 runs | 0 | CI b0b7686, schematic |
 | Replica ratio (word line to STOP over word line to the slowest sense), mean minus 3 sigma of 40 samples | every corner | 1.25 fast, 1.27 low (both ss_cold) | at least 1.2 | CI 84537f0, schematic column with the drawn array's line loads |
 | Write ratio (word-line pulse over the slowest flip), mean minus 3 sigma of 40 samples | every corner | 5.30 fast, 6.08 low (both ss_cold) | at least 1.2 | the same |
 | Replica ratio, nominal devices | every corner, 0 and 85 C | 1.79 fast (ss_cold, 0 C), 2.08 low (ss_cold, 0 C) | at least 1.2 | CI 84537f0, extracted |
@@ -230,7 +231,7 @@ The model's read access against the extracted macro at tt, 27 C (model bench, CI
 |---|---|---|
 | DRC of the drawn array, the kit's KLayout deck | clean on the bit cell, the replica cell and the array (antenna rules not run) | CI 84537f0, signoff/sram_array.toml |
 | LVS of the bit cell, the replica cell and the array | match on all three | the same |
-| Functional pattern, both ranges, every corner, and at 0.80 V at ss_cold | 0 failures in all 11 runs | CI 84537f0, extracted |
+| Functional pattern, both ranges, every corner, and at 0.80 V at ss_cold | 0 failures in all 11 runs | CI b0b7686, extracted |
 | Sequencer bench on the model | 3,864 accesses, 0 failures | CI 84537f0, model |
 | Routed sequencer | slack 0.167 ns (slow) and 0.124 ns (fast), 0 route violations | CI 84537f0, routed |
 | Planted faults | all four caught: MAL and MAR gates swapped in the bit cell (write_margin, -169 mV), the sequencer's write data inverted (sequencer_bench, 1,810 failures), the replica timer's delay setting inverted (`make check-model` printed "over the 2 % allowed"), and a missing contact in the drawn bit cell (LVS of the bit cell) | CI 84537f0 |
