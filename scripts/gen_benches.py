@@ -9,9 +9,12 @@ ROWS, COLUMNS = 16, 16
 WORDS = (0b0011, 0b0101, 0b1100, 0b1010)
 # Published minimum clock periods: make cycle's minimum at ss_cold with 10 % added (doc/timing.rst)
 # The low range's pattern keeps 30 ns, because its 0.80 V stretch run lost a read at 21 ns.
+# The pattern decks judge data only, so they relax ngspice's XSPICE time-step tolerance from 1: to 3 in
+# the fast range (30 % less CPU, the slowest read 1.5 % later) and to 2 in the low range, where 3 stopped
+# the tt run with a timestep too small (doc/notes/ci_time.rst). Every deck that times the macro keeps 1.
 RANGES = {
-    "fast": {"supply": "vdd", "mode": 0, "period_ns": 10.0, "pattern_period_ns": 10.0, "tmax_ps": 300},
-    "low": {"supply": "vdd_low", "mode": 1, "period_ns": 22.0, "pattern_period_ns": 30.0, "tmax_ps": 300},
+    "fast": {"supply": "vdd", "mode": 0, "period_ns": 10.0, "pattern_period_ns": 10.0, "tmax_ps": 300, "pattern_xtrtol": 3},
+    "low": {"supply": "vdd_low", "mode": 1, "period_ns": 22.0, "pattern_period_ns": 30.0, "tmax_ps": 300, "pattern_xtrtol": 2},
 }
 # Trapezoidal integration moved access, energy and standby figures by under 1 % against gear, and write_ratio by 1.1 %
 # (doc/notes/trapezoidal_integration.rst)
@@ -25,10 +28,6 @@ RESET_WRITE_FALL_NS = 1.4
 # Operating point by a 2 ns transient from the preload, in place of gmin stepping: the same node
 # voltages within 10 uV at a third of the CPU time (doc/notes/ci_time.rst). standby keeps a true one.
 OPERATING_POINT = "optran 0 0 0 20p 2n 0"
-# The pattern decks judge data only, so they relax ngspice's XSPICE time-step tolerance from 1: to 3 in
-# the fast range (30 % less CPU, the slowest read 1.5 % later) and to 2 in the low range, where 3 stopped
-# the tt run with a timestep too small (doc/notes/ci_time.rst). Every deck that times the macro keeps 1.
-PATTERN_XTRTOL = {"fast": 3, "low": 2}
 CELL = "xmacro.xcore.xarray.xr{row}c{column}"
 
 
@@ -201,7 +200,7 @@ def pattern(range_name):
     stimulus, reads, memory = pattern_plan(setting["pattern_period_ns"], setting["mode"])
 
     lines = header(f"sram64x4 functional pattern, {range_name} range", stimulus, supply)
-    lines += checked_run(stimulus, setting, ["v(clk)"], xtrtol=PATTERN_XTRTOL[range_name])
+    lines += checked_run(stimulus, setting, ["v(clk)"], xtrtol=setting["pattern_xtrtol"])
     lines += [
         "let slowest = 0",
         "",

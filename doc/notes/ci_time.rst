@@ -89,7 +89,7 @@ Pattern tolerance and the half-select bench
 
 The accesses themselves hold the cost. Newton iteration counts at stops in a copy of access_fast at tt, 0 C (``rusage`` after each stop, on the netlists of commit 995572d) gave 445 iterations for the 2 ns transient operating point, 962 for the 45 ns before the first access (about 70 for each CLK edge and 2 to 3 for each 300 ps step in between) and about 1,400 for each access, over some 340 time points of which a quarter were rejected. A pattern run makes 32 accesses, so nearly all of its time is in them, and only the time-step control makes them cheaper.
 
-ngspice lowers its time-step tolerance, trtol, from 7 to 1 for a deck with XSPICE devices. An xtrtol of 3 moves the timing figures by 1 to 4.5 % (design review R17), but the rows of the pattern decks count failures and hold no timing. Commit bf04118 therefore set ``set xtrtol=3`` in pattern_fast and pattern_low and in no other deck (PATTERN_XTRTOL in scripts/gen_benches.py). A signoff sim pair of pattern_fast at tt, the deck of commit 995572d and a copy with the line, four runs sharing the machine, took 1,374 and 966 s of CPU (-30 %). Both gave 0 failures, and the slowest read moved from 2.3833 to 2.4196 ns (+1.5 %). Every deck that holds a timing figure keeps trtol 1: access_fast and access_low, energy, standby, reset_write (whose reset edge is placed inside the word-line pulse), skew and skew_low (which hold the skew they apply) and the model's access runs.
+ngspice lowers its time-step tolerance, trtol, from 7 to 1 for a deck with XSPICE devices. An xtrtol of 3 moves the timing figures by 1 to 4.5 % (design review R17), but the rows of the pattern decks count failures and hold no timing. Commit bf04118 therefore set ``set xtrtol=3`` in pattern_fast and pattern_low and in no other deck (pattern_xtrtol of RANGES in scripts/gen_benches.py). A signoff sim pair of pattern_fast at tt, the deck of commit 995572d and a copy with the line, four runs sharing the machine, took 1,374 and 966 s of CPU (-30 %). Both gave 0 failures, and the slowest read moved from 2.3833 to 2.4196 ns (+1.5 %). Every deck that holds a timing figure keeps trtol 1: access_fast and access_low, energy, standby, reset_write (whose reset edge is placed inside the word-line pulse), skew and skew_low (which hold the skew they apply) and the model's access runs.
 
 In the clean-clone CI run of bf04118, pattern_low at tt stopped at 438.6 ns with "Timestep too small", the trouble on an internal node of the kit buffer that the bench puts after the sequencer's COL3 bridge, so function_low had no value there and the sign-off failed. The other ten pattern runs gave 0 failures. The same deck had passed at tt with a tolerance of 1. The cause inside ngspice was not traced, so a pattern deck above 1 can stop where the deck at 1 runs through, and the sign-off then fails for want of a value rather than passing. Commit b0b7686 keeps 3 in the fast range, where all five runs passed, and sets 2 in the low range. signoff sim of pattern_low at all six of its conditions with 2, six runs side by side, gave 0 failures in each and took 1,147 to 1,318 s of CPU (1,558 s at tt with 1, four runs side by side). Their slowest reads were 5.8661 ns at tt, 9.3829 ns at ss_cold and 11.4621 ns at 0.80 V.
 
