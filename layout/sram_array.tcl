@@ -43,9 +43,14 @@ proc via2 {x y} {
     area via2 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
 }
 
-proc poly_contact {x y} {
+# Draw a poly contact, with its Metal1 along x (h), along y (v) or mostly below it (d)
+proc poly_contact {x y {dir h}} {
     area poly [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
-    area metal1 [expr {$x-0.13}] [expr {$y-0.08}] [expr {$x+0.13}] [expr {$y+0.08}]
+    switch $dir {
+        h {area metal1 [expr {$x-0.13}] [expr {$y-0.08}] [expr {$x+0.13}] [expr {$y+0.08}]}
+        v {area metal1 [expr {$x-0.08}] [expr {$y-0.13}] [expr {$x+0.08}] [expr {$y+0.13}]}
+        d {area metal1 [expr {$x-0.08}] [expr {$y-0.13}] [expr {$x+0.08}] [expr {$y+0.10}]}
+    }
     area pc [expr {$x-0.08}] [expr {$y-0.08}] [expr {$x+0.08}] [expr {$y+0.08}]
 }
 
@@ -58,15 +63,22 @@ proc vwire {layer x y1 y2 half} {
 }
 
 # Draw device cells with the kit generators
-# Leave the gate contacts off, because each gate column is wired by hand.
+# The generator contacts both ends of every device. Where two devices share an
+# uncontacted node, that end is erased here and the node is painted in the cell.
 set common {doports 0 viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 guard 0}
 set nmos [dict merge [sg13g2::sg13_lv_nmos_defaults] $common]
 set pmos [dict merge [sg13g2::sg13_lv_pmos_defaults] $common]
-foreach {cell type w l} {
-    dev_n015 n 0.15 0.13
-    dev_n030 n 0.30 0.13
-    dev_p013 p 0.15 0.13
-    dev_p030 p 0.15 0.30
+foreach {cell type w l open} {
+    dev_n030    n 0.30 0.13 {}
+    dev_n030_r  n 0.30 0.13 r
+    dev_n030_l  n 0.30 0.13 l
+    dev_n015_r  n 0.15 0.13 r
+    dev_n015_l  n 0.15 0.13 l
+    dev_p030_r  p 0.15 0.30 r
+    dev_p030_l  p 0.15 0.30 l
+    dev_p013_r  p 0.15 0.13 r
+    dev_p013_l  p 0.15 0.13 l
+    dev_p013_lr p 0.15 0.13 lr
 } {
     load $cell -silent
     box values 0 0 0 0
@@ -75,133 +87,169 @@ foreach {cell type w l} {
     } else {
         sg13g2::sg13_lv_pmos_draw [dict merge $pmos [list w $w l $l]]
     }
+    set half [expr {$l/2}]
+    if {[string match *r* $open]} {
+        box values ${half}um -1um 1um 1um
+        erase
+    }
+    if {[string match *l* $open]} {
+        box values -1um -1um -${half}um 1um
+        erase
+    }
     save $cell
 }
 
-# Set cell pitch and tracks
-# The rails sit on the cell edges, so a mirrored row shares them.
-set width 7.65
-set height 3.45
-set pitch 1.25
-set x0 0.70
-for {set c 1} {$c <= 6} {incr c} {
-    set x($c) [expr {$x0 + ($c-1)*$pitch}]
-}
-set y_n 0.85
-set y_x 0.42
-set y_q 1.30
-set y_qb 1.70
-set y_g 2.12
-set y_v 2.52
-set y_p 2.89
-set y_vvss 0.30
-set x_vss 0.40
-set x_vdda 7.20
-
-# Set source and drain contact offsets per device
-array set sd {dev_n015 0.285 dev_n030 0.255 dev_p013 0.285 dev_p030 0.37}
-
-proc place {cell x y} {
+proc place {cell x y {orient 0}} {
     box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0
+    getcell $cell $orient child 0 0
 }
 
-proc gate_via {x y} {
-    poly_contact $x $y
-    area metal1 [expr {$x-0.23}] [expr {$y-0.105}] [expr {$x+0.23}] [expr {$y+0.105}]
-    area metal2 [expr {$x-0.1}] [expr {$y-0.15}] [expr {$x+0.1}] [expr {$y+0.15}]
-    area via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-}
+# Set cell size, gate columns and rows
+# Rows: read stack B on the substrate tie, storage and access row A, then the
+# pmos row P under the well tie. The rails sit on the cell edges, so a mirrored
+# row shares them.
+# Columns: c1 carries QB (MR1, MNL, MPL), c2 WLA (MAL, MP1), c3 WLB (MAR, MP3)
+# and c4 Q (MNR, MPR). c2 to c3 leaves room for the X bar between the gate
+# contacts below A and for MP2 above P; c3 to c4 leaves room for the MR2 gate contact.
+set c1 0.645
+set c2 [expr {$c1+0.54}]
+set c3 [expr {$c2+0.62}]
+set c4 [expr {$c3+0.875}]
+set width [expr {$c4+0.625}]
+set y_b 0.55
+set y_a 1.29
+set y_gate 0.92
+set y_qb 1.66
+set y_q 2.03
+set y_p 2.42
+set y_bar [expr {$y_p+0.475}]
+set height [expr {$y_p+0.97}]
+set x_mp2 [expr {($c2+$c3)/2}]
+set x_mr2 [expr {$c3+0.48}]
+set x_wlp [expr {$c4-0.18}]
+set y_wlp [expr {$y_p+0.60}]
+set x_rbl [expr {$c1-0.255}]
+set x_wla [expr {$c2+0.125}]
+set x_wlb [expr {$c3-0.07}]
+set x_wl $x_mr2
+set x_vvss [expr {$x_mr2+0.435}]
+set y_wl $y_a
+set y_vvss $y_b
 
 # Draw what the bit cell and the replica share
-# The nmos row is MNL MAL MR2 MR1 MAR MNR and the pmos row MPL MP1 MP2 - MP3 MPR,
-# so each pair in a column shares its gate poly.
 proc draw_core {} {
-    global x y_n y_x y_q y_qb y_g y_v y_p y_vvss width height sd nl nr pl pr x_vss x_vdda
-    set nrow {dev_n030 dev_n015 dev_n030 dev_n030 dev_n015 dev_n030}
-    set prow {dev_p030 dev_p013 dev_p013 {} dev_p013 dev_p030}
-    for {set c 1} {$c <= 6} {incr c} {
-        set n [lindex $nrow [expr {$c-1}]]
-        set p [lindex $prow [expr {$c-1}]]
-        place $n $x($c) $y_n
-        set nl($c) [expr {$x($c) - $sd($n)}]
-        set nr($c) [expr {$x($c) + $sd($n)}]
-        if {$p ne ""} {
-            place $p $x($c) $y_p
-            set pl($c) [expr {$x($c) - $sd($p)}]
-            set pr($c) [expr {$x($c) + $sd($p)}]
+    global c1 c2 c3 c4 width height y_b y_a y_p y_gate y_qb y_q y_bar x_mp2 x_mr2 x_wlp y_wlp x_rbl y_wl y_vvss
+
+    # Place row B: RBL | MR1 | X | MR2 | VVSS
+    place dev_n030_r $c1 $y_b
+    place dev_n030_l $x_mr2 $y_b
+    area ndiff [expr {$c1+0.065}] [expr {$y_b-0.15}] [expr {$x_mr2-0.065}] [expr {$y_b+0.15}]
+
+    # Place row A: VSS | MNL | Q | MAL | X | MAR | QB | MNR | VSS
+    place dev_n030 $c1 $y_a
+    place dev_n015_r $c2 $y_a
+    place dev_n015_l $c3 $y_a
+    place dev_n030_l $c4 $y_a
+    area ndiff [expr {$c2+0.065}] [expr {$y_a-0.075}] [expr {$c3-0.065}] [expr {$y_a+0.075}]
+    area ndiff [expr {$c3+0.285}] [expr {$y_a-0.15}] [expr {$c4-0.065}] [expr {$y_a+0.15}]
+
+    # Join X of row A to X of row B with a bar, so X has no contact at all
+    area ndiff [expr {$x_mp2-0.075}] [expr {$y_b+0.1}] [expr {$x_mp2+0.075}] [expr {$y_a-0.05}]
+
+    # Place row P: Q | MPL | VL | MP1 | VDDA | MP3 | VR | MPR | QB
+    place dev_p030_r $c1 $y_p
+    place dev_p013_l $c2 $y_p
+    place dev_p013_r $c3 $y_p
+    place dev_p030_l $c4 $y_p
+    set vl1 [expr {$c1+0.15}]
+    set vl2 [expr {$c2-0.065}]
+    set vr1 [expr {$c3+0.065}]
+    set vr2 [expr {$c4-0.15}]
+    area pdiff $vl1 [expr {$y_p-0.075}] $vl2 [expr {$y_p+0.075}]
+    area pdiff $vr1 [expr {$y_p-0.075}] $vr2 [expr {$y_p+0.075}]
+
+    # Close VL and VR through MP2 on a bar above row P, so neither has a contact
+    set xl [expr {($vl1+$vl2)/2}]
+    set xr [expr {($vr1+$vr2)/2}]
+    set bar1 [expr {$y_bar-0.075}]
+    set bar2 [expr {$y_bar+0.075}]
+    area pdiff [expr {$xl-0.075}] $y_p [expr {$xl+0.075}] $bar2
+    area pdiff [expr {$xr-0.075}] $y_p [expr {$xr+0.075}] $bar2
+    area pdiff [expr {$xl-0.075}] $bar1 [expr {$xr+0.075}] $bar2
+    place dev_p013_lr $x_mp2 $y_bar
+
+    # Take the MP2 gate over the bar to its contact beside the VR leg
+    area poly [expr {$x_mp2-0.065}] [expr {$y_p+0.22}] [expr {$x_mp2+0.065}] [expr {$y_wlp+0.15}]
+    area poly $x_mp2 [expr {$y_wlp+0.02}] $x_wlp [expr {$y_wlp+0.15}]
+    poly_contact $x_wlp $y_wlp
+    area metal1 [expr {$x_wlp-0.23}] [expr {$y_wlp-0.105}] [expr {$x_wlp+0.22}] [expr {$y_wlp+0.105}]
+
+    # Draw wells, taps and rails
+    # The taps leave gaps under MR1, MR2 and MP2, which sit closer to the
+    # rails than the implant spacing to a gate allows (pSD.i, pSD.j).
+    area nwell -0.40 [expr {$y_p-0.46}] [expr {$width+0.40}] [expr {$height+0.39}]
+    area metal1 -0.08 -0.08 [expr {$width+0.08}] 0.08
+    area metal1 -0.08 [expr {$height-0.08}] [expr {$width+0.08}] [expr {$height+0.08}]
+    set x1 [expr {$c1+0.40}]
+    set x2 [expr {$x_mr2-0.40}]
+    area psd $x1 -0.15 $x2 0.15
+    for {set t [expr {$x1+0.17}]} {$t <= $x2-0.17} {set t [expr {$t+0.5}]} {
+        area psc [expr {$t-0.08}] -0.08 [expr {$t+0.08}] 0.08
+    }
+    foreach {x1 x2} [list 0 [expr {$x_mp2-0.475}] [expr {$x_mp2+0.475}] $width] {
+        area nsd $x1 [expr {$height-0.15}] $x2 [expr {$height+0.15}]
+        for {set t [expr {$x1+0.17}]} {$t <= $x2-0.175} {set t [expr {$t+0.5}]} {
+            area nsc [expr {$t-0.08}] [expr {$height-0.08}] [expr {$t+0.08}] [expr {$height+0.08}]
         }
     }
 
-    # Draw wells, taps and rails
-    area nwell -0.40 [expr {$y_p-0.46}] [expr {$width+0.40}] [expr {$height+0.39}]
-    area psd 0 -0.15 $width 0.15
-    area nsd 0 [expr {$height-0.15}] $width [expr {$height+0.15}]
-    area metal1 0 -0.15 $width 0.15
-    area metal1 0 [expr {$height-0.15}] $width [expr {$height+0.15}]
-    for {set t 0.25} {$t < $width - 0.2} {set t [expr {$t+0.50}]} {
-        area psc [expr {$t-0.08}] -0.08 [expr {$t+0.08}] 0.08
-        area nsc [expr {$t-0.08}] [expr {$height-0.08}] [expr {$t+0.08}] [expr {$height+0.08}]
+    # Join gate columns: c1 from MR1 to MPL, c4 from MNR to MPR, c2 and c3 from their contacts to P
+    vwire poly $c1 [expr {$y_b+0.3}] [expr {$y_p-0.2}] 0.065
+    vwire poly $c4 [expr {$y_a+0.3}] [expr {$y_p-0.2}] 0.065
+    foreach c [list $c2 $c3] {
+        vwire poly $c $y_gate [expr {$y_p-0.2}] 0.065
     }
+    vwire poly $x_mr2 [expr {$y_b+0.3}] $y_gate 0.065
 
-    # Join gate columns
-    foreach c {1 2 5 6} {
-        area poly [expr {$x($c)-0.065}] [expr {$y_n+0.2}] [expr {$x($c)+0.065}] [expr {$y_p-0.2}]
-    }
-    area poly [expr {$x(4)-0.065}] [expr {$y_n+0.2}] [expr {$x(4)+0.065}] $y_qb
+    # Contact gates below row A
+    poly_contact $c2 $y_gate d
+    poly_contact $c3 $y_gate
+    poly_contact $x_mr2 $y_gate
+    area metal1 [expr {$x_mr2-0.15}] [expr {$y_gate-0.105}] [expr {$x_mr2+0.28}] [expr {$y_gate+0.105}]
 
-    # Drop sources to VSS and VDDA
-    vwire metal1 $nl(1) 0 $y_n 0.08
-    vwire metal1 $nr(6) 0 $y_n 0.08
-    vwire metal1 $pr(2) $y_p $height 0.08
-    vwire metal1 $pr(5) $y_p $height 0.08
+    # Give the lone contacts of RBL and Q enough Metal1 (M1.d)
+    area metal1 [expr {$x_rbl-0.13}] [expr {$y_b-0.15}] [expr {$x_rbl+0.13}] [expr {$y_b+0.2}]
+    area metal1 [expr {$c1+0.055}] [expr {$y_gate-0.08}] [expr {$c1+0.215}] $y_a
 
-    # Route X under the nmos row
-    hwire metal1 [expr {$nr(2)-0.08}] [expr {$nl(5)+0.08}] $y_x 0.08
-    foreach xd [list $nr(2) $nl(3) $nl(4) $nl(5)] {vwire metal1 $xd $y_x $y_n 0.08}
+    # Drop the VSS ends of row A to the rail down the cell edges, which the
+    # next cell shares
+    hwire metal1 0 [expr {$c1-0.255}] $y_a 0.105
+    hwire metal1 [expr {$c4+0.13}] $width $y_a 0.105
+    vwire metal1 0 -0.08 [expr {$y_a+0.105}] 0.08
+    vwire metal1 $width -0.08 [expr {$y_a+0.105}] 0.08
 
-    # Route VL and VR under the pmos row
-    hwire metal1 [expr {$pl(1)-0.08}] [expr {$pl(3)+0.08}] $y_v 0.08
-    hwire metal1 [expr {$pr(3)-0.08}] [expr {$pr(6)+0.08}] $y_v 0.08
-    foreach xd [list $pl(1) $pl(2) $pl(3) $pr(3) $pl(5) $pr(6)] {vwire metal1 $xd $y_v $y_p 0.08}
+    # Route QB on the lower track: row A, row P and the c1 gate
+    poly_contact $c1 $y_qb
+    hwire metal1 $c1 [expr {$c4+0.48}] $y_qb 0.08
+    set xqb [expr {$c3+0.285}]
+    vwire metal1 $xqb $y_a $y_qb 0.08
+    vwire metal1 [expr {$c4+0.40}] [expr {$y_qb-0.08}] $y_p 0.08
 
-    # Join storage nodes to the access devices
-    hwire metal1 $nr(1) $nl(2) $y_n 0.08
-    hwire metal1 $nr(5) $nl(6) $y_n 0.08
-
-    # Route Q, with the pmos drain down on Metal2
-    vwire metal1 $nr(1) $y_n $y_q 0.08
-    hwire metal1 [expr {$nr(1)-0.08}] [expr {$x(6)+0.13}] $y_q 0.08
-    set xq $pr(1)
+    # Route Q on the upper track: row P, the c4 gate, and row A over Metal2
+    poly_contact $c4 $y_q
+    hwire metal1 [expr {$c1-0.45}] $c4 $y_q 0.08
+    vwire metal1 [expr {$c1-0.37}] [expr {$y_q-0.08}] $y_p 0.08
+    set xq [expr {$c1+0.215}]
+    via1 $xq $y_a h
     via1 $xq $y_q h
-    area metal1 [expr {$xq-0.15}] [expr {$y_p-0.105}] [expr {$xq+0.15}] [expr {$y_p+0.215}]
-    via1 $xq $y_p h
-    vwire metal2 $xq $y_q $y_p 0.1
+    vwire metal2 $xq $y_a $y_q 0.1
 
-    # Route QB with both drains on Metal2, so it never crosses the Q track
-    set xqb [expr {$x(6)-0.31}]
-    area metal2 [expr {$pl(6)-0.1}] [expr {$y_n-0.15}] [expr {$nl(6)+0.1}] [expr {$y_p+0.15}]
-    area metal1 [expr {$nl(6)-0.105}] [expr {$y_n-0.30}] [expr {$nl(6)+0.105}] [expr {$y_n+0.15}]
-    via1 $nl(6) $y_n v
-    area metal1 [expr {$pl(6)-0.15}] [expr {$y_p-0.105}] [expr {$pl(6)+0.15}] [expr {$y_p+0.215}]
-    via1 $pl(6) $y_p h
-    hwire metal1 [expr {$x(1)-0.13}] $xqb $y_qb 0.08
-    via1 $xqb $y_qb h
-
-    # Contact cross-coupled gates
-    poly_contact $x(1) $y_qb
-    poly_contact $x(4) $y_qb
-    poly_contact $x(6) $y_q
-
-    # Strap the rails of every row together down the cell edges
-    vwire metal2 $x_vss -0.15 $height 0.1
-    via1 $x_vss 0 h
-    vwire metal2 $x_vdda 0 [expr {$height+0.15}] 0.1
-    via1 $x_vdda $height h
+    # Take VDDA from row P straight up over the bar
+    vwire metal1 $x_mp2 $y_p $height 0.08
 
     # Draw row lines, which pass over the replica without contact
     hwire metal3 0 $width $y_vvss 0.1
-    hwire metal3 0 $width $y_v 0.1
+    hwire metal3 0 $width $y_wl 0.1
 }
 
 # Number the ports, flatten the cell and run Magic's DRC on it
@@ -226,96 +274,87 @@ proc finish {work cell ports} {
 # Draw the bit cell
 load bitcell_work -silent
 draw_core
-area poly [expr {$x(3)-0.065}] [expr {$y_n+0.2}] [expr {$x(3)+0.065}] [expr {$y_p-0.2}]
 
-# Contact word line gates
-gate_via $x(2) $y_g
-gate_via $x(5) $y_g
-gate_via $x(3) $y_g
+# Connect WLA and WLB to their gate contacts
+via1 $x_wla $y_gate v
+via1 $x_wlb $y_gate v
+area metal1 [expr {$c2-0.13}] [expr {$y_gate-0.30}] [expr {$x_wla+0.105}] [expr {$y_gate+0.08}]
+area metal1 [expr {$c3-0.18}] [expr {$y_gate-0.30}] [expr {$c3+0.13}] [expr {$y_gate+0.08}]
+vwire metal2 $x_wla 0 $height 0.1
+vwire metal2 $x_wlb 0 $height 0.1
+
+# Connect the MR2 and MP2 gates to one Metal2 line and to the WL row line
+via1 $x_wl $y_gate h
+via1 $x_wlp $y_wlp h
+vwire metal2 $x_wl $y_gate $y_wlp 0.1
+area metal2 [expr {$x_wl-0.1}] [expr {$y_wlp-0.15}] [expr {$x_wlp+0.1}] [expr {$y_wlp+0.15}]
+via2 $x_wl $y_wl
 
 # Connect the MR2 source to the VVSS row line
-set xv $nr(3)
-area metal1 [expr {$xv-0.15}] [expr {$y_n-0.105}] [expr {$xv+0.20}] [expr {$y_n+0.18}]
-via1 $xv $y_n v
-vwire metal2 $xv [expr {$y_vvss-0.15}] [expr {$y_n+0.15}] 0.105
-via2 $xv $y_vvss
+area metal1 [expr {$x_mr2+0.125}] [expr {$y_b-0.155}] [expr {$x_vvss+0.15}] [expr {$y_b+0.08}]
+via1 $x_vvss [expr {$y_b-0.05}] h
+via2 $x_vvss $y_vvss
+area metal2 [expr {$x_vvss-0.105}] [expr {$y_b-0.34}] [expr {$x_vvss+0.105}] [expr {$y_b+0.35}]
 
 # Connect the MR1 drain to RBL
-set xr $nr(4)
-area metal1 [expr {$xr-0.15}] [expr {$y_n-0.105}] [expr {$xr+0.20}] [expr {$y_n+0.18}]
-via1 $xr $y_n v
-vwire metal2 $xr 0 $height 0.1
-
-# Draw column lines WLA and WLB
-vwire metal2 $x(2) 0 $height 0.1
-vwire metal2 $x(5) 0 $height 0.1
-
-# Connect the WL gates to their row line
-vwire metal2 $x(3) [expr {$y_g-0.15}] [expr {$y_v+0.15}] 0.105
-via2 $x(3) $y_v
+via1 $x_rbl $y_b v
+vwire metal2 $x_rbl 0 $height 0.1
 
 # Label ports
 set mid [expr {$width/2}]
 set half [expr {$height/2}]
-port_label WL metal3 $mid $y_v
+port_label WL metal3 $mid $y_wl
 port_label VVSS metal3 $mid $y_vvss
-port_label WLA metal2 $x(2) $half
-port_label WLB metal2 $x(5) $half
-port_label RBL metal2 $xr $half
+port_label WLA metal2 $x_wla $half
+port_label WLB metal2 $x_wlb $half
+port_label RBL metal2 $x_rbl $half
 port_label VDDA metal1 0.5 $height
 port_label VSS metal1 0.5 0
 finish bitcell_work bitcell {WL VVSS WLA WLB RBL VDDA VSS}
 
 # Draw the replica cells
-# Both variants carry the RWL column line on the WLA track. The active one
+# Both variants carry the RWL column line on the WL track. The active one
 # takes the MR2 gate from it, and the idle one ties that gate to VSS.
+# They also strap the rails of every row together, since the bit cells have
+# no Metal2 track to spare.
 foreach {variant active} {bitcell_replica 1 bitcell_replica_idle 0} {
     load ${variant}_work -silent
     draw_core
 
     # Strap Q to VSS and QB to VDDA
-    hwire metal1 $nl(1) $nr(1) $y_n 0.08
-    hwire metal1 $pr(5) $pl(6) $y_p 0.08
+    hwire metal1 [expr {$c1-0.255}] [expr {$c1+0.255}] $y_a 0.08
+    vwire metal1 [expr {$c4+0.40}] $y_p $height 0.08
 
-    # Tie the WLA and WLB gates to the Q track
-    poly_contact $x(2) $y_q
-    poly_contact $x(5) $y_q
+    # Tie the WLA, WLB and MP2 gates to Q
+    hwire metal1 [expr {$c1+0.055}] $c3 $y_gate 0.08
+    vwire metal1 [expr {$x_wlp+0.12}] [expr {$y_q-0.08}] $y_wlp 0.08
 
-    # Tie the MP2 gate to the Q track
-    # Its poly leaves column 3 above the MR2 gate contact and drops beside it.
-    set xt [expr {$x(2)+0.65}]
-    area poly [expr {$x(3)-0.065}] [expr {$y_v-0.065}] [expr {$x(3)+0.065}] [expr {$y_p-0.2}]
-    hwire poly $xt [expr {$x(3)+0.065}] $y_v 0.065
-    vwire poly $xt $y_q [expr {$y_v+0.065}] 0.065
-    poly_contact $xt $y_q
-
-    # Take the MR2 gate from RWL, or from the Q track when idle
+    # Take the MR2 gate from RWL, or from the WLA and WLB gates when idle
     if {$active} {
-        area poly [expr {$x(3)-0.065}] [expr {$y_n+0.2}] [expr {$x(3)+0.065}] $y_g
-        gate_via $x(3) $y_g
-        hwire metal2 $x(2) $x(3) $y_g 0.105
+        via1 $x_mr2 $y_gate h
     } else {
-        area poly [expr {$x(3)-0.065}] [expr {$y_n+0.2}] [expr {$x(3)+0.065}] $y_q
-        poly_contact $x(3) $y_q
+        hwire metal1 $c3 $x_mr2 $y_gate 0.08
     }
-    vwire metal2 $x(2) 0 $height 0.1
+    vwire metal2 $x_wl 0 $height 0.1
 
-    # Drop the MR2 source to the VSS rail on Metal2
-    set xv $nr(3)
-    area metal1 [expr {$xv-0.15}] [expr {$y_n-0.105}] [expr {$xv+0.20}] [expr {$y_n+0.18}]
-    via1 $xv $y_n v
-    vwire metal2 $xv -0.15 [expr {$y_n+0.15}] 0.105
-    via1 $xv 0 h
+    # Drop the MR2 source to the VSS rail
+    hwire metal1 [expr {$x_mr2+0.255}] $x_vvss $y_b 0.08
+    vwire metal1 $x_vvss 0 [expr {$y_b+0.08}] 0.08
 
     # Connect the MR1 drain to RBL
-    set xr $nr(4)
-    area metal1 [expr {$xr-0.15}] [expr {$y_n-0.105}] [expr {$xr+0.20}] [expr {$y_n+0.18}]
-    via1 $xr $y_n v
-    vwire metal2 $xr 0 $height 0.1
+    via1 $x_rbl $y_b v
+    vwire metal2 $x_rbl 0 $height 0.1
+
+    # Strap the VSS and VDDA rails on the WLA and WLB tracks
+    via1 $x_wla 0 h
+    vwire metal2 $x_wla 0 $height 0.1
+    via1 $c3 $height h
+    vwire metal2 $c3 0 $height 0.1
+    area metal1 $x_mp2 [expr {$height-0.105}] $c3 [expr {$height+0.105}]
 
     # Label ports
-    port_label RWL metal2 $x(2) [expr {$height/2}]
-    port_label RBL metal2 $xr [expr {$height/2}]
+    port_label RWL metal2 $x_wl [expr {$height/2}]
+    port_label RBL metal2 $x_rbl [expr {$height/2}]
     port_label VDDA metal1 0.5 $height
     port_label VSS metal1 0.5 0
     finish ${variant}_work $variant {RWL RBL VDDA VSS}
@@ -357,21 +396,21 @@ proc row_y {r y} {
 # Label ports in the top cell
 set ports {}
 for {set r 0} {$r < $rows} {incr r} {
-    port_label WL$r metal3 $mid [row_y $r $y_v]
+    port_label WL$r metal3 $mid [row_y $r $y_wl]
     lappend ports WL$r
 }
 for {set r 0} {$r < $rows} {incr r} {
     port_label VVSS$r metal3 $mid [row_y $r $y_vvss]
     lappend ports VVSS$r
 }
-foreach {name xl} [list WLA $x(2) WLB $x(5) RBL $xr] {
+foreach {name xl} [list WLA $x_wla WLB $x_wlb RBL $x_rbl] {
     for {set c 0} {$c < $columns} {incr c} {
         port_label $name$c metal2 [expr {($c+1)*$width + $xl}] $half
         lappend ports $name$c
     }
 }
-port_label RWL metal2 $x(2) $half
-port_label RBL_REP metal2 $xr $half
+port_label RWL metal2 $x_wl $half
+port_label RBL_REP metal2 $x_rbl $half
 port_label VDDA metal1 0.5 $height
 port_label VSS metal1 0.5 0
 lappend ports RWL RBL_REP VDDA VSS
@@ -381,7 +420,7 @@ foreach name $ports {
     incr order
 }
 save sram_array
-puts [format "sram_array: %.2f um x %.2f um" [expr {($columns+1)*$width}] [expr {$rows*$height}]]
+puts [format "sram_array: %.3f um x %.3f um" [expr {($columns+1)*$width}] [expr {$rows*$height}]]
 
 # Write GDS
 foreach cell {bitcell bitcell_replica sram_array} {
