@@ -7,12 +7,12 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# Corner of the array: the replica column and the first real column, two rows
-# with the substrate tie strip between them and the well tie strips above and below
-CORNER_UM = (-0.5, -0.9, 16.95, 7.3)
+# Corner of the array: the replica column and the first two real columns, two
+# rows with the well tie strip between them and the substrate tie strips below and above
+CORNER_UM = (-0.5, -0.6, 10.4, 7.4)
 PICTURES = [
-    ("layout_bitcell.png", "bitcell", None, 760, 400),
-    ("layout_array_corner.png", "sram_array", CORNER_UM, 960, 480),
+    ("layout_bitcell.png", "bitcell", None, 520, 480),
+    ("layout_array_corner.png", "sram_array", CORNER_UM, 720, 528),
 ]
 
 

@@ -43,6 +43,22 @@ proc via2 {x y} {
     area via2 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
 }
 
+proc via3 {x y} {
+    area metal3 [expr {$x-0.105}] [expr {$y-0.15}] [expr {$x+0.105}] [expr {$y+0.15}]
+    area metal4 [expr {$x-0.1}] [expr {$y-0.15}] [expr {$x+0.1}] [expr {$y+0.15}]
+    area via3 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+}
+
+# Stack via2 and via3, and via1 unless told not to, with Metal2 and Metal3
+# pads of the minimum area (M2.d, M3.d) stretched along y
+proc via_stack {x y {first 1}} {
+    if {$first} {via1 $x $y v}
+    via2 $x $y
+    via3 $x $y
+    area metal2 [expr {$x-0.1}] [expr {$y-0.36}] [expr {$x+0.1}] [expr {$y+0.36}]
+    area metal3 [expr {$x-0.15}] [expr {$y-0.24}] [expr {$x+0.15}] [expr {$y+0.24}]
+}
+
 # Draw a poly contact, with its Metal1 along x (h), along y (v) or mostly below it (d)
 proc poly_contact {x y {dir h}} {
     area poly [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
@@ -99,31 +115,30 @@ foreach {cell type w l open} {
     save $cell
 }
 
-proc place {cell x y {orient 0}} {
+proc place {cell x y} {
     box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell $orient child 0 0
+    getcell $cell child 0 0
 }
 
-# Set cell size, gate columns and rows
-# Rows: read stack B on the substrate tie, storage and access row A, then the
-# pmos row P under the well tie. The rails sit on the cell edges, so a mirrored
-# row shares them.
+# Set gate columns, rows and tracks
+# Rows from the VSS rail up: read stack B, storage and access row A, pmos row P.
+# The rails sit on the cell edges, so a mirrored row shares them. The cell
+# pitch is 3.305 x 3.39 um.
 # Columns: c1 carries QB (MR1, MNL, MPL), c2 WLA (MAL, MP1), c3 WLB (MAR, MP3)
-# and c4 Q (MNR, MPR). c2 to c3 leaves room for the X bar between the gate
-# contacts below A and for MP2 above P; c3 to c4 leaves room for the MR2 gate contact.
-set c1 0.645
-set c2 [expr {$c1+0.54}]
-set c3 [expr {$c2+0.62}]
-set c4 [expr {$c3+0.875}]
-set width [expr {$c4+0.625}]
-set y_b 0.55
+# and c4 Q (MNR, MPR).
+set c1 0.645                 ;# RBL contact 0.18 of Metal1 from the VSS drop on the edge
+set c2 [expr {$c1+0.54}]     ;# MNL and MAL meet on one Q contact
+set c3 [expr {$c2+0.62}]     ;# X bar between the gate contacts, MP2 0.18 from both gates
+set c4 [expr {$c3+0.875}]    ;# MR2 gate contact 0.18 from the c3 contact and from c4
+set width [expr {$c4+0.625}] ;# QB contact of row P 0.105 from the edge
+set y_b 0.55                 ;# MR1 and MR2 stand over gaps in the substrate tie
+set y_gate 0.92              ;# gate contacts 0.14 from rows B and A (Cnt.e)
 set y_a 1.29
-set y_gate 0.92
-set y_qb 1.66
-set y_q 2.03
-set y_p 2.42
-set y_bar [expr {$y_p+0.475}]
-set height [expr {$y_p+0.97}]
+set y_qb 1.66                ;# QB track 0.185 over the Q via of row A
+set y_q 2.03                 ;# Q via 0.185 over the QB track
+set y_p 2.42                 ;# row P contacts 0.2 over the Q via
+set y_bar [expr {$y_p+0.475}]  ;# MP2 gate ends 0.07 over the VDDA contact of row P
+set height [expr {$y_p+0.97}]  ;# MP2 gate contact 0.07 under the well tie
 set x_mp2 [expr {($c2+$c3)/2}]
 set x_mr2 [expr {$c3+0.48}]
 set x_wlp [expr {$c4-0.18}]
@@ -133,8 +148,8 @@ set x_wla [expr {$c2+0.125}]
 set x_wlb [expr {$c3-0.07}]
 set x_wl $x_mr2
 set x_vvss [expr {$x_mr2+0.435}]
-set y_wl $y_a
-set y_vvss $y_b
+set y_wl $y_qb
+set y_vvss 0.255             ;# VVSS via2 0.21 of Metal2 from the mirrored row's
 
 # Draw what the bit cell and the replica share
 proc draw_core {} {
@@ -275,13 +290,15 @@ proc finish {work cell ports} {
 load bitcell_work -silent
 draw_core
 
-# Connect WLA and WLB to their gate contacts
+# Connect WLA on Metal2 and WLB on Metal4 to their gate contacts
+# The column lines sit on different layers, because side by side on Metal2
+# they coupled 13 fF.
 via1 $x_wla $y_gate v
-via1 $x_wlb $y_gate v
+via_stack $x_wlb $y_gate
 area metal1 [expr {$c2-0.13}] [expr {$y_gate-0.30}] [expr {$x_wla+0.105}] [expr {$y_gate+0.08}]
 area metal1 [expr {$c3-0.18}] [expr {$y_gate-0.30}] [expr {$c3+0.13}] [expr {$y_gate+0.08}]
 vwire metal2 $x_wla 0 $height 0.1
-vwire metal2 $x_wlb 0 $height 0.1
+vwire metal4 $x_wlb 0 $height 0.1
 
 # Connect the MR2 and MP2 gates to one Metal2 line and to the WL row line
 via1 $x_wl $y_gate h
@@ -294,11 +311,12 @@ via2 $x_wl $y_wl
 area metal1 [expr {$x_mr2+0.125}] [expr {$y_b-0.155}] [expr {$x_vvss+0.15}] [expr {$y_b+0.08}]
 via1 $x_vvss [expr {$y_b-0.05}] h
 via2 $x_vvss $y_vvss
-area metal2 [expr {$x_vvss-0.105}] [expr {$y_b-0.34}] [expr {$x_vvss+0.105}] [expr {$y_b+0.35}]
+area metal2 [expr {$x_vvss-0.105}] [expr {$y_vvss-0.15}] [expr {$x_vvss+0.105}] [expr {$y_b+0.35}]
 
-# Connect the MR1 drain to RBL
+# Connect the MR1 drain to RBL on Metal4
 via1 $x_rbl $y_b v
-vwire metal2 $x_rbl 0 $height 0.1
+via_stack $x_rbl $y_gate 0
+vwire metal4 $x_rbl 0 $height 0.1
 
 # Label ports
 set mid [expr {$width/2}]
@@ -306,8 +324,8 @@ set half [expr {$height/2}]
 port_label WL metal3 $mid $y_wl
 port_label VVSS metal3 $mid $y_vvss
 port_label WLA metal2 $x_wla $half
-port_label WLB metal2 $x_wlb $half
-port_label RBL metal2 $x_rbl $half
+port_label WLB metal4 $x_wlb $half
+port_label RBL metal4 $x_rbl $half
 port_label VDDA metal1 0.5 $height
 port_label VSS metal1 0.5 0
 finish bitcell_work bitcell {WL VVSS WLA WLB RBL VDDA VSS}
@@ -343,18 +361,19 @@ foreach {variant active} {bitcell_replica 1 bitcell_replica_idle 0} {
 
     # Connect the MR1 drain to RBL
     via1 $x_rbl $y_b v
-    vwire metal2 $x_rbl 0 $height 0.1
+    via_stack $x_rbl $y_gate 0
+    vwire metal4 $x_rbl 0 $height 0.1
 
-    # Strap the VSS and VDDA rails on the WLA and WLB tracks
+    # Strap the VSS rails on the WLA track and the VDDA rails over the QB tie,
+    # away from RWL
     via1 $x_wla 0 h
     vwire metal2 $x_wla 0 $height 0.1
-    via1 $c3 $height h
-    vwire metal2 $c3 0 $height 0.1
-    area metal1 $x_mp2 [expr {$height-0.105}] $c3 [expr {$height+0.105}]
+    via1 [expr {$c4+0.40}] $height h
+    vwire metal2 [expr {$c4+0.40}] 0 $height 0.1
 
     # Label ports
     port_label RWL metal2 $x_wl [expr {$height/2}]
-    port_label RBL metal2 $x_rbl [expr {$height/2}]
+    port_label RBL metal4 $x_rbl [expr {$height/2}]
     port_label VDDA metal1 0.5 $height
     port_label VSS metal1 0.5 0
     finish ${variant}_work $variant {RWL RBL VDDA VSS}
@@ -403,14 +422,14 @@ for {set r 0} {$r < $rows} {incr r} {
     port_label VVSS$r metal3 $mid [row_y $r $y_vvss]
     lappend ports VVSS$r
 }
-foreach {name xl} [list WLA $x_wla WLB $x_wlb RBL $x_rbl] {
+foreach {name layer xl} [list WLA metal2 $x_wla WLB metal4 $x_wlb RBL metal4 $x_rbl] {
     for {set c 0} {$c < $columns} {incr c} {
-        port_label $name$c metal2 [expr {($c+1)*$width + $xl}] $half
+        port_label $name$c $layer [expr {($c+1)*$width + $xl}] $half
         lappend ports $name$c
     }
 }
 port_label RWL metal2 $x_wl $half
-port_label RBL_REP metal2 $x_rbl $half
+port_label RBL_REP metal4 $x_rbl $half
 port_label VDDA metal1 0.5 $height
 port_label VSS metal1 0.5 0
 lappend ports RWL RBL_REP VDDA VSS
