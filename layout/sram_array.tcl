@@ -364,12 +364,12 @@ foreach {variant active} {bitcell_replica 1 bitcell_replica_idle 0} {
     via_stack $x_rbl $y_gate 0
     vwire metal4 $x_rbl 0 $height 0.1
 
-    # Strap the VSS rails on the WLA track and the VDDA rails over the QB tie,
-    # away from RWL
+    # Strap the VSS rails on the WLA track and the VDDA rails on the outer edge
+    # of the array, away from RWL and RBL0
     via1 $x_wla 0 h
     vwire metal2 $x_wla 0 $height 0.1
-    via1 [expr {$c4+0.40}] $height h
-    vwire metal2 [expr {$c4+0.40}] 0 $height 0.1
+    via1 -0.03 $height h
+    vwire metal2 -0.03 0 $height 0.1
 
     # Label ports
     port_label RWL metal2 $x_wl [expr {$height/2}]
