@@ -37,5 +37,6 @@ Values are in fF, each the sum of the capacitors on that net in the
 extracted netlist. WL0 and RBL0 stay above the 12 fF and 8 fF aimed at. A
 Magic extraction of the bit cell alone gave 1.39 fF of WL per cell, and 0.40
 fF with the WL Metal2 line left out, so the line and the gates it joins carry
-most of it. RBL on Metal4 is 0.73 fF per cell, of which about 0.17 fF are
-the minimum-area pads of its via stack. Moving RBL to Metal5 gave 0.71 fF.
+most of it. RBL on Metal4 is 0.73 fF per cell. By the extraction's area
+and perimeter values, about 0.17 fF of it are the minimum-area pads of its via
+stack, and a trial with RBL on Metal5 gave 0.71 fF.
