@@ -139,21 +139,22 @@ set y_q 2.03                 ;# Q via 0.185 over the QB track
 set y_p 2.42                 ;# row P contacts 0.2 over the Q via
 set y_bar [expr {$y_p+0.475}]  ;# MP2 gate ends 0.07 over the VDDA contact of row P
 set height [expr {$y_p+0.97}]  ;# MP2 gate contact 0.07 under the well tie
-set x_mp2 [expr {($c2+$c3)/2}]
+set x_mid [expr {($c2+$c3)/2}]
+set x_mp2 [expr {$c3+0.34}]  ;# MP2 0.21 from the c3 gate, beside the VR leg
 set x_mr2 [expr {$c3+0.48}]
-set x_wlp [expr {$c4-0.18}]
+set x_wlp [expr {$c4}]       ;# MP2 gate contact over MPR, 0.07 from the VR leg
 set y_wlp [expr {$y_p+0.60}]
 set x_rbl [expr {$c1-0.255}]
 set x_wla [expr {$c2+0.125}]
 set x_wlb [expr {$c3-0.07}]
 set x_wl $x_mr2
 set x_vvss [expr {$x_mr2+0.435}]
-set y_wl $y_qb
+set y_wl $y_p                 ;# WL line over row P, clear of the via stacks and of the mirrored row's WL
 set y_vvss 0.255             ;# VVSS via2 0.21 of Metal2 from the mirrored row's
 
 # Draw what the bit cell and the replica share
 proc draw_core {} {
-    global c1 c2 c3 c4 width height y_b y_a y_p y_gate y_qb y_q y_bar x_mp2 x_mr2 x_wlp y_wlp x_rbl y_wl y_vvss
+    global c1 c2 c3 c4 width height y_b y_a y_p y_gate y_qb y_q y_bar x_mid x_mp2 x_mr2 x_wlp y_wlp x_rbl y_wl y_vvss
 
     # Place row B: RBL | MR1 | X | MR2 | VVSS
     place dev_n030_r $c1 $y_b
@@ -169,7 +170,7 @@ proc draw_core {} {
     area ndiff [expr {$c3+0.285}] [expr {$y_a-0.15}] [expr {$c4-0.065}] [expr {$y_a+0.15}]
 
     # Join X of row A to X of row B with a bar, so X has no contact at all
-    area ndiff [expr {$x_mp2-0.075}] [expr {$y_b+0.1}] [expr {$x_mp2+0.075}] [expr {$y_a-0.05}]
+    area ndiff [expr {$x_mid-0.075}] [expr {$y_b+0.1}] [expr {$x_mid+0.075}] [expr {$y_a-0.05}]
 
     # Place row P: Q | MPL | VL | MP1 | VDDA | MP3 | VR | MPR | QB
     place dev_p030_r $c1 $y_p
@@ -185,7 +186,7 @@ proc draw_core {} {
 
     # Close VL and VR through MP2 on a bar above row P, so neither has a contact
     set xl [expr {($vl1+$vl2)/2}]
-    set xr [expr {($vr1+$vr2)/2}]
+    set xr [expr {$vr2-0.145}]
     set bar1 [expr {$y_bar-0.075}]
     set bar2 [expr {$y_bar+0.075}]
     area pdiff [expr {$xl-0.075}] $y_p [expr {$xl+0.075}] $bar2
@@ -193,11 +194,11 @@ proc draw_core {} {
     area pdiff [expr {$xl-0.075}] $bar1 [expr {$xr+0.075}] $bar2
     place dev_p013_lr $x_mp2 $y_bar
 
-    # Take the MP2 gate over the bar to its contact beside the VR leg
+    # Take the MP2 gate over the VR leg to its contact
     area poly [expr {$x_mp2-0.065}] [expr {$y_p+0.22}] [expr {$x_mp2+0.065}] [expr {$y_wlp+0.15}]
     area poly $x_mp2 [expr {$y_wlp+0.02}] $x_wlp [expr {$y_wlp+0.15}]
     poly_contact $x_wlp $y_wlp
-    area metal1 [expr {$x_wlp-0.23}] [expr {$y_wlp-0.105}] [expr {$x_wlp+0.22}] [expr {$y_wlp+0.105}]
+    area metal1 [expr {$x_wlp-0.36}] [expr {$y_wlp-0.105}] [expr {$x_wlp+0.13}] [expr {$y_wlp+0.105}]
 
     # Draw wells, taps and rails
     # The taps leave gaps under MR1, MR2 and MP2, which sit closer to the
@@ -260,7 +261,7 @@ proc draw_core {} {
     vwire metal2 $xq $y_a $y_q 0.1
 
     # Take VDDA from row P straight up over the bar
-    vwire metal1 $x_mp2 $y_p $height 0.08
+    vwire metal1 $x_mid $y_p $height 0.08
 
     # Draw row lines, which pass over the replica without contact
     hwire metal3 0 $width $y_vvss 0.1
@@ -345,7 +346,7 @@ foreach {variant active} {bitcell_replica 1 bitcell_replica_idle 0} {
 
     # Tie the WLA, WLB and MP2 gates to Q
     hwire metal1 [expr {$c1+0.055}] $c3 $y_gate 0.08
-    vwire metal1 [expr {$x_wlp+0.12}] [expr {$y_q-0.08}] $y_wlp 0.08
+    vwire metal1 [expr {$x_wlp-0.10}] [expr {$y_q-0.08}] $y_wlp 0.08
 
     # Take the MR2 gate from RWL, or from the WLA and WLB gates when idle
     if {$active} {
