@@ -367,10 +367,14 @@ foreach {variant active} {bitcell_replica 1 bitcell_replica_idle 0} {
 
     # Strap the VSS rails on the WLA track and the VDDA rails on the outer edge
     # of the array, away from RWL and RBL0
+    # The VDDA strap sits under the well edge, 0.44 um clear of RBL_REP, so
+    # that RBL_REP carries about the wire of a real bitline.
     via1 $x_wla 0 h
     vwire metal2 $x_wla 0 $height 0.1
-    via1 -0.03 $height h
-    vwire metal2 -0.03 0 $height 0.1
+    set x_vdda -0.25
+    area metal1 [expr {$x_vdda-0.15}] [expr {$height-0.08}] 0 [expr {$height+0.08}]
+    via1 $x_vdda $height h
+    vwire metal2 $x_vdda 0 $height 0.1
 
     # Label ports
     port_label RWL metal2 $x_wl [expr {$height/2}]
