@@ -198,7 +198,7 @@ proc draw_core {} {
     area poly [expr {$x_mp2-0.065}] [expr {$y_p+0.22}] [expr {$x_mp2+0.065}] [expr {$y_wlp+0.15}]
     area poly $x_mp2 [expr {$y_wlp+0.02}] $x_wlp [expr {$y_wlp+0.15}]
     poly_contact $x_wlp $y_wlp
-    area metal1 [expr {$x_wlp-0.36}] [expr {$y_wlp-0.105}] [expr {$x_wlp+0.13}] [expr {$y_wlp+0.105}]
+    area metal1 [expr {$x_wlp-0.13}] [expr {$y_wlp-0.30}] [expr {$x_wlp+0.13}] [expr {$y_wlp+0.105}]
 
     # Draw wells, taps and rails
     # The taps leave gaps under MR1, MR2 and MP2, which sit closer to the
