@@ -302,10 +302,12 @@ vwire metal2 $x_wla 0 $height 0.1
 vwire metal4 $x_wlb 0 $height 0.1
 
 # Connect the MR2 and MP2 gates to one Metal2 line and to the WL row line
+# The line turns at the row line, to keep Metal2 away from the mirrored row's WL
 via1 $x_wl $y_gate h
 via1 $x_wlp $y_wlp h
-vwire metal2 $x_wl $y_gate $y_wlp 0.1
-area metal2 [expr {$x_wl-0.1}] [expr {$y_wlp-0.15}] [expr {$x_wlp+0.1}] [expr {$y_wlp+0.15}]
+vwire metal2 $x_wl $y_gate [expr {$y_wl+0.1}] 0.1
+area metal2 $x_wl [expr {$y_wl-0.1}] $x_wlp [expr {$y_wl+0.15}]
+vwire metal2 $x_wlp [expr {$y_wl-0.1}] $y_wlp 0.1
 via2 $x_wl $y_wl
 
 # Connect the MR2 source to the VVSS row line
