@@ -369,8 +369,9 @@ foreach {variant active} {bitcell_replica 1 bitcell_replica_idle 0} {
 
     # Strap the VSS rails on the WLA track and the VDDA rails on the outer edge
     # of the array, away from RWL and RBL0
-    # The VDDA strap sits under the well edge, 0.44 um clear of RBL_REP, so
-    # that RBL_REP carries about the wire of a real bitline.
+    # The VDDA strap sits 0.25 um left of the cell, 0.44 um clear of RBL_REP,
+    # so that RBL_REP carries about the wire of a real bitline. The N-wells
+    # already reach 0.4 um past the cell, so the outline stays the same.
     via1 $x_wla 0 h
     vwire metal2 $x_wla 0 $height 0.1
     set x_vdda -0.25

@@ -20,8 +20,8 @@ strap of the replica column moved to the outer edge of the array, MP2 moved
 beside the VR leg next to its gate contact, and the WL line moved over row P.
 Later the MP2 gate contact pad was turned down, away from the VDDA rail, the
 WL jumper was turned at the row line instead of at the MP2 contact, away from
-the mirrored row's WL, and the replica's VDDA strap moved under the well edge,
-0.44 um clear of RBL_REP.
+the mirrored row's WL, and the replica's VDDA strap moved 0.25 um left of the
+cell, 0.44 um clear of RBL_REP.
 
 The cell pitch is 3.305 um by 3.39 um (11.20 um2), and the 17 columns of 16
 rows, the replica column included, span 56.185 um by 54.24 um of pitch. The run of
