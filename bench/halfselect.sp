@@ -1,5 +1,8 @@
 Half-select test of one written column and its row neighbours
 .include ../netlist/write_driver.sp
+.include ../netlist/read_column.sp
+.include ../netlist/replica_timer.sp
+.include replica_read.inc
 .option method=gear reltol=1e-3
 
 * supplies
@@ -18,28 +21,44 @@ RLO LOS LOB 1k
 CLOB LOB 0 10f
 XBLO LO LOB VDD 0 sg13g2_buf_1
 
-* GO, precharge off and write data: a write 0 at 4 ns, a write 1 at 18 ns
+* GO and write data: a write 0 at 4 ns, a write 1 at 18 ns
+* DIN changes at 16 ns, while GO is low, because a write at ss 0.85 V runs
+* until about 10 ns after GO rises, as the sequencer holds DIN.
 VGO GOS 0 PULSE(0 {vdd_low} 4n 100p 100p 10n 14n 2)
 RGO GOS GOB 1k
 CGOB GOB 0 10f
 XBGO GO GOB VDD 0 sg13g2_buf_1
-VPRE PRES 0 PULSE(0 {vdd_low} 4n 100p 100p 12n 14n 2)
-RPRE PRES PREB 1k
-CPREB PREB 0 10f
-XBPRE PRE_N PREB VDD 0 sg13g2_buf_1
-VDIN DINS 0 PULSE(0 {vdd_low} 11n 100p 100p 14n 28n 1)
+VDIN DINS 0 PULSE(0 {vdd_low} 16n 100p 100p 14n 28n 1)
 RDIN DINS DINB 1k
 CDINB DINB 0 10f
 XBDIN DIN DINB VDD 0 sg13g2_buf_1
 
-* STOP, GO delayed by a gate chain and cleared with GO
-* Four delay gates put STOP 1.3 ns after WL at ss 0.85 V 0 C, where the write 1
-* completes 0.55 ns ahead of it.
-XSD1 SD1 GO VDD 0 sg13g2_dlygate4sd3_1
-XSD2 SD2 SD1 VDD 0 sg13g2_dlygate4sd3_1
-XSD3 SD3 SD2 VDD 0 sg13g2_dlygate4sd3_1
-XSD4 SD4 SD3 VDD 0 sg13g2_dlygate4sd3_1
-XSTOP STOP GO SD4 VDD 0 sg13g2_and2_1
+* STOP and PRE_N from the replica timer, low-voltage range
+* The timer ends the word line and returns the precharge after the write driver
+* reports its dummy WLA line low, as in the macro.
+XTIMER RBL_REP RWL GO HI WRITE_END HI STOP SAE PRE_N DONE VDDA VDD 0 replica_timer
+XREP0 0 RBL_REP VDDA 0 replica_read
+XREP1 0 RBL_REP VDDA 0 replica_read
+XREP2 0 RBL_REP VDDA 0 replica_read
+XREP3 0 RBL_REP VDDA 0 replica_read
+XREP4 0 RBL_REP VDDA 0 replica_read
+XREP5 0 RBL_REP VDDA 0 replica_read
+XREP6 0 RBL_REP VDDA 0 replica_read
+XREP7 0 RBL_REP VDDA 0 replica_read
+XREP8 0 RBL_REP VDDA 0 replica_read
+XREP9 0 RBL_REP VDDA 0 replica_read
+XREP10 0 RBL_REP VDDA 0 replica_read
+XREP11 0 RBL_REP VDDA 0 replica_read
+XREP12 0 RBL_REP VDDA 0 replica_read
+XREP13 0 RBL_REP VDDA 0 replica_read
+XREP14 RWL RBL_REP VDDA 0 replica_read
+XREP15 RWL RBL_REP VDDA 0 replica_read
+CRBL_REP RBL_REP 0 9.75f
+
+* PRE_N wire and the precharge gates of the twelve columns left out
+CPRE_N PRE_N 0 37f
+* SAE wire and the eight latch gates it sets
+CSAE SAE 0 36f
 
 * row decoder, row 10 addressed for a write
 XDEC LO HI LO HI GO HI STOP
@@ -60,6 +79,9 @@ XWC4 DRVN0 DRV0 ARM0 OK DINT1 DINB1 WLA4 WLB4 RBL4 VDD 0 wd_column
 XWC5 DRVN1 DRV1 ARM1 OK DINT1 DINB1 WLA5 WLB5 RBL5 VDD 0 wd_column
 XWC6 DRVN2 DRV2 ARM2 OK DINT1 DINB1 WLA6 WLB6 RBL6 VDD 0 wd_column
 XWC7 DRVN3 DRV3 ARM3 OK DINT1 DINB1 WLA7 WLB7 RBL7 VDD 0 wd_column
+XWDUM OK DWLA WRITE_END VDD 0 wd_dummy
+CDWLA DWLA 0 16.3f
+CWRITE_END WRITE_END 0 12f
 
 * gates of the twelve columns left out, three on each select's lines and twelve on OK
 * A gate is taken as 1.5 fF per um of width: 2.4 um on DRVN, 2.7 um on DRV, 3 um on ARM and on OK.
@@ -100,14 +122,14 @@ XN4 WL10 VVSS10 WLA4 WLB4 RBL4 VDDA 0 bitcell
 XN6 WL10 VVSS10 WLA6 WLB6 RBL6 VDDA 0 bitcell
 XN7 WL10 VVSS10 WLA7 WLB7 RBL7 VDDA 0 bitcell
 
-* RBL precharge and wire
-XPRE5 RBL5 PRE_N VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+* RBL precharge, sense and wire, as read_column draws each column
+XS5 RBL5 PRE_N SO5 VDDA VDD 0 rbl_sense
 CRBL5 RBL5 0 6f
-XPRE4 RBL4 PRE_N VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XS4 RBL4 PRE_N SO4 VDDA VDD 0 rbl_sense
 CRBL4 RBL4 0 6f
-XPRE6 RBL6 PRE_N VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XS6 RBL6 PRE_N SO6 VDDA VDD 0 rbl_sense
 CRBL6 RBL6 0 6f
-XPRE7 RBL7 PRE_N VDDA VDDA sg13_lv_pmos w=1u l=0.13u
+XS7 RBL7 PRE_N SO7 VDDA VDD 0 rbl_sense
 CRBL7 RBL7 0 6f
 
 * gates of the 12 cells of row 10 that are left out, and word-line wire
@@ -146,8 +168,8 @@ CVV14 VVSS14 0 12f
 CWL15 WL15 0 12f
 CVV15 VVSS15 0 12f
 
-* replica column load
-XLRWL 0 RWL 0 0 sg13_lv_nmos w=4.8u l=0.13u
+* replica column load: the gates of the idle replica cells and RWL wire
+XLRWL 0 RWL 0 0 sg13_lv_nmos w=4.2u l=0.13u
 CRWL RWL 0 6f
 
 * column lines of the row neighbours and the written column

@@ -3,16 +3,7 @@ Replica margin of one column and the replica column
 .include ../netlist/write_driver.sp
 .include ../netlist/read_column.sp
 
-* The read port of the strapped replica cell (netlist/bitcell.sp): MR1 and MR2 on
-* RBL_REP, and the two write access devices on their shared node X. The cell's
-* other seven devices connect only to VDDA, VSS and their own VL and VR nodes, so
-* they carry no current into RBL_REP or X and are left out of this bench.
-.subckt replica_read RWL RBL VDDA VSS
-XMAL VSS  VSS X VSS sg13_lv_nmos w=0.15u l=0.13u
-XMAR VDDA VSS X VSS sg13_lv_nmos w=0.15u l=0.13u
-XMR1 RBL VDDA X   VSS sg13_lv_nmos w=0.30u l=0.13u
-XMR2 X   RWL  VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-.ends replica_read
+.include replica_read.inc
 .option method=trap reltol=1e-3 chgtol=1e-16
 
 * step the supplies to the low range while GO is low
@@ -108,6 +99,7 @@ XWC GO_CORE WRITE RWL OK GOD VDD 0 write_control
 XSEL GOD WRITE COL DRVN DRV ARM VDD 0 wd_select
 XDAT DIN DINB DINT VDD 0 wd_data
 XCOL DRVN DRV ARM OK DINT DINB WLA WLB RBL VDD 0 wd_column
+XDUMMY OK DWLA WRITE_END VDD 0 wd_dummy
 
 * load the slice with the gates of the 15 columns, 3 selects and 3 data bits left out
 * A gate is taken as 1.5 fF per um of width.
@@ -124,7 +116,7 @@ CWRITE WRITE 0 19f
 XSENSE RBL PRE_N SO VDDA VDD 0 rbl_sense
 
 * time the access
-XTIMER RBL_REP RWL GO_CORE WRITE MODE_LOW STOP SAE PRE_N DONE VDDA VDD 0 replica_timer
+XTIMER RBL_REP RWL GO_CORE WRITE WRITE_END MODE_LOW STOP SAE PRE_N DONE VDDA VDD 0 replica_timer
 
 * load SO with its multiplexer gate
 CSO SO 0 0.9f
@@ -144,6 +136,8 @@ CWSTOP STOP 0 4f
 CWPRE_N PRE_N 0 26.2f
 CWSAE SAE 0 35.8f
 CWCOL COL 0 29.8f
+CWDWLA DWLA 0 16.3f
+CWWRITE_END WRITE_END 0 12f
 
 * preload the far cell with 1 and the other 15 with QB = 1
 .ic v(xc15.q)={vdd} v(xc15.qb)=0

@@ -3,6 +3,17 @@
 * pins a real load and the blocks a real edge. VDDS feeds these buffers, so
 * the core's supplies carry no sequencer current.
 
+* Corner of the MOS models, for the sequencer's launch table and the benches'
+* DONE window; the parameters are global, so a deck can read them too.
+* The kit's corner sections set sg13g2_lv_nmos_ctl to a value of their own, and
+* each mismatch section to that of its corner. A model set that matches none
+* raises no bit, and the sequencer stops the run.
+.param corner_tt={abs(sg13g2_lv_nmos_ctl - 1.2080) < 1e-4}
+.param corner_ss={abs(sg13g2_lv_nmos_ctl - 0.4939) < 1e-4}
+.param corner_ff={abs(sg13g2_lv_nmos_ctl - 1.4310) < 1e-4}
+.param corner_sf={abs(sg13g2_lv_nmos_ctl - 0.8509) < 1e-4}
+.param corner_fs={abs(sg13g2_lv_nmos_ctl - 1.3195) < 1e-4}
+
 .subckt sram64x4_seq CLK RST_N EN WE MODE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 DONE GO RA0 RA1 RA2 RA3 COL0 COL1 COL2 COL3 DIN0 DIN1 DIN2 DIN3 WRITE MODE_LOW VDDS VSS params: vsup=1.2
 
 * pin buffers
@@ -23,15 +34,6 @@ Xin_d1 D1_B D1 VDDS VSS sg13g2_buf_1
 Xin_d0 D0_B D0 VDDS VSS sg13g2_buf_1
 Xin_done DONE_B DONE VDDS VSS sg13g2_buf_1
 
-* corner of the MOS models, for the sequencer's launch table
-* The kit's corner sections set sg13g2_lv_nmos_ctl to a value of their own, and
-* each mismatch section to that of its corner. A model set that matches none
-* raises no bit, and the sequencer stops the run.
-.param corner_tt={abs(sg13g2_lv_nmos_ctl - 1.2080) < 1e-4}
-.param corner_ss={abs(sg13g2_lv_nmos_ctl - 0.4939) < 1e-4}
-.param corner_ff={abs(sg13g2_lv_nmos_ctl - 1.4310) < 1e-4}
-.param corner_sf={abs(sg13g2_lv_nmos_ctl - 0.8509) < 1e-4}
-.param corner_fs={abs(sg13g2_lv_nmos_ctl - 1.3195) < 1e-4}
 Vcorner_tt CORNER_TT VSS {corner_tt * vsup}
 Vcorner_ss CORNER_SS VSS {corner_ss * vsup}
 Vcorner_ff CORNER_FF VSS {corner_ff * vsup}

@@ -13,11 +13,11 @@ Xdecoder RA0 RA1 RA2 RA3 GO_CORE WRITE STOP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 
 Xarray WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VVSS0 VVSS1 VVSS2 VVSS3 VVSS4 VVSS5 VVSS6 VVSS7 VVSS8 VVSS9 VVSS10 VVSS11 VVSS12 VVSS13 VVSS14 VVSS15 WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15 WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 RWL RBL_REP VDDA VSS sram_array
 
 * column side
-Xwrite COL0 COL1 COL2 COL3 DIN0 DIN1 DIN2 DIN3 WRITE GO_CORE RWL WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15 WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 VDD VSS write_driver
+Xwrite COL0 COL1 COL2 COL3 DIN0 DIN1 DIN2 DIN3 WRITE GO_CORE RWL DWLA WRITE_END WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15 WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 VDD VSS write_driver
 Xread RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 PRE_N COL0 COL1 COL2 COL3 SAE Q0 Q1 Q2 Q3 VDDA VDD VSS read_column
 
 * timing
-Xtimer RBL_REP RWL GO_CORE WRITE MODE_LOW STOP SAE PRE_N DONE VDDA VDD VSS replica_timer
+Xtimer RBL_REP RWL GO_CORE WRITE WRITE_END MODE_LOW STOP SAE PRE_N DONE VDDA VDD VSS replica_timer
 
 * periphery wires, 0.2 fF/um, along the drawn array (130.9 x 55.6 um)
 * The replica column and timer sit on the left, beside the decoder, so RWL
@@ -35,5 +35,9 @@ Cgo GO_CORE VSS 26.2f
 Crwl RWL VSS 2f
 * STOP runs from the timer to the decoder's enable, 20 um
 Cstop STOP VSS 4f
+* The write driver's dummy WLA line carries the wire of the heavier drawn
+* column line (WLB0), and WRITE_END runs from its far-row sense to the timer
+Cdwla DWLA VSS 16.3f
+Cwrite_end WRITE_END VSS 12f
 
 .ends sram_core

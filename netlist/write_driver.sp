@@ -71,6 +71,36 @@ XPB WLB WLBN VDD VDD sg13_lv_pmos w=2u l=0.13u
 XNB WLB WLBN VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 .ends wd_column
 
+* Dummy WLA line that reports the end of a write
+* The gate and driver are a column's WLA gate with ARM and DINB held high, so the
+* line rises and falls with OK, which is the first input to fall at the end of a
+* write or on a reset. The line carries the gates of 16 cells (MAL and MP1) and the
+* wire of a real WLA or WLB line, and its sense sits at the far row.
+.subckt wd_dummy OK DWLA WRITE_END VDD VSS
+XPAA DWLAN VDD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XPAB DWLAN OK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XPAC DWLAN VDD VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XNAA DWLAN VDD AS VSS sg13_lv_nmos w=1.0u l=0.13u
+XNAB AS OK AT VSS sg13_lv_nmos w=1.0u l=0.13u
+XNAC AT VDD VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPA DWLA DWLAN VDD VDD sg13_lv_pmos w=2u l=0.13u
+XNA DWLA DWLAN VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+
+* gates of the 16 cells on the line
+XLN VSS DWLA VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=16
+XLP VDD DWLA VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=16
+
+* far-row sense, skewed so that it trips only once the line is near VSS
+* A strong pull-down and a narrow pull-up put the trip point near a quarter of
+* VDD. A 0.3 um long pull-up tripped lower but added 0.4 ns at ss 0.85 V.
+XPS DWLA_N DWLA VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XNS DWLA_N DWLA VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XPS2 ENDB DWLA_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNS2 ENDB DWLA_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPS3 WRITE_END ENDB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XNS3 WRITE_END ENDB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+.ends wd_dummy
+
 * GO gating, word-line gate and drive release, shared by the 16 columns
 .subckt write_control GO WRITE RWL OK GOD VDD VSS
 
@@ -141,7 +171,7 @@ XNED5 ENDD ED4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends write_control
 
 
-.subckt write_driver COL0 COL1 COL2 COL3 DIN0 DIN1 DIN2 DIN3 WRITE GO RWL
+.subckt write_driver COL0 COL1 COL2 COL3 DIN0 DIN1 DIN2 DIN3 WRITE GO RWL DWLA WRITE_END
 + WLA0 WLA1 WLA2 WLA3 WLA4 WLA5 WLA6 WLA7 WLA8 WLA9 WLA10 WLA11 WLA12 WLA13 WLA14 WLA15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
@@ -149,6 +179,9 @@ XNED5 ENDD ED4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * GO gating, word-line gate and drive release
 Xcontrol GO WRITE RWL OK GOD VDD VSS write_control
+
+* end of the write, from the dummy line
+Xdummy OK DWLA WRITE_END VDD VSS wd_dummy
 
 * column selects and data bits
 XS0 GOD WRITE COL0 DRVN0 DRV0 ARM0 VDD VSS wd_select

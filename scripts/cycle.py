@@ -50,18 +50,26 @@ def run(folder, range_name, period_ns, corner):
     if not runs:
         raise RuntimeError(f"no run reported for {name} at {corner}, see {folder / (name + '_' + corner + '.log')}")
     times = []
+    margins = []
     passed = True
     for line in runs:
         # Both reads must report an access time, printed as a range
         found = sim_runs.figure(line, "t_access_ns")
-        if sim_runs.failed(line) or not found or len(found) != 2:
+        ready = sim_runs.figure(line, "ready_margin_ns")
+        if sim_runs.failed(line) or not found or len(found) != 2 or not ready:
             passed = False
             continue
         times.append(max(found))
+        margins.append(min(ready))
+        # The next CLK edge must also clear the sequencer's window after DONE's fall
+        if min(ready) < 0:
+            passed = False
     worst = f"{max(times):.3f} ns" if times else "none"
+    ready = f"{min(margins):.3f} ns" if margins else "none"
     verdict = "pass" if passed else "fail"
-    print(f"{range_name} range, {period_ns:.2f} ns, {corner}: {verdict}, slowest t_access {worst}", flush=True)
-    return passed, worst
+    print(f"{range_name} range, {period_ns:.2f} ns, {corner}: {verdict}, slowest t_access {worst}, "
+          f"ready margin {ready}", flush=True)
+    return passed, worst, ready
 
 
 def bisect(folder, range_name, steps):
@@ -70,8 +78,8 @@ def bisect(folder, range_name, steps):
         period = round((low + high) / 2 / resolution) * resolution
         if period in (low, high):
             break
-        passed, worst = run(folder, range_name, period, CORNER)
-        steps.append((range_name, period, CORNER, passed, worst))
+        passed, worst, ready = run(folder, range_name, period, CORNER)
+        steps.append((range_name, period, CORNER, passed, worst, ready))
         if passed:
             high = period
         else:
@@ -86,18 +94,18 @@ def main():
     steps = []
     for range_name in ranges:
         minimum = bisect(folder, range_name, steps)
-        passed, worst = run(folder, range_name, minimum, CONFIRM)
-        steps.append((range_name, minimum, CONFIRM, passed, worst))
+        passed, worst, ready = run(folder, range_name, minimum, CONFIRM)
+        steps.append((range_name, minimum, CONFIRM, passed, worst, ready))
         print(f"minimum_period_{range_name}_ns = {minimum:.2f}  (confirmed at {CONFIRM}: {'pass' if passed else 'fail'})",
               flush=True)
 
     # Print every step as a table for doc/timing.rst
     print()
-    print("| Range | Period (ns) | Corner | Result | Slowest t_access |")
-    print("|---|---|---|---|---|")
-    for range_name, period, corner, passed, worst in steps:
-        print(f"| {range_name} | {period:.2f} | {corner} | {'pass' if passed else 'fail'} | {worst} |")
-    if not all(passed for _, _, corner, passed, _ in steps if corner == CONFIRM):
+    print("| Range | Period (ns) | Corner | Result | Slowest t_access | Ready margin |")
+    print("|---|---|---|---|---|---|")
+    for range_name, period, corner, passed, worst, ready in steps:
+        print(f"| {range_name} | {period:.2f} | {corner} | {'pass' if passed else 'fail'} | {worst} | {ready} |")
+    if not all(passed for _, _, corner, passed, _, _ in steps if corner == CONFIRM):
         sys.exit(1)
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole-macro bench generator"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -29,6 +30,11 @@ RESET_WRITE_FALL_NS = 1.4
 # voltages within 10 uV at a third of the CPU time (doc/notes/ci_time.rst). standby keeps a true one.
 OPERATING_POINT = "optran 0 0 0 20p 2n 0"
 CELL = "xmacro.xcore.xarray.xr{row}c{column}"
+LAUNCH_TABLE = Path(__file__).resolve().parent.parent / "bench/cosim/launch_table.svh"
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+# The precharge counts as on once PRE_N has fallen a tenth of the supply, and a column line as off below a tenth
+PRECHARGE_ON = 0.9
+LINE_OFF = 0.1
 
 
 def preload(row, column):
@@ -76,6 +82,15 @@ class Stimulus:
         end = self.clock_rise(len(self.accesses)) - 0.5 * self.period
         levels["EN"].append((end, 0))
         return levels
+
+
+def windows(range_name, table=LAUNCH_TABLE):
+    """{corner: ns} of the window after DONE's fall in a range, from the d_cosim wrapper's launch table."""
+    found = dict(re.findall(rf"WINDOW_{range_name.upper()}_(\w\w)_AFTER_NS = ([0-9.]+);", Path(table).read_text()))
+    missing = [corner for corner in CORNERS if corner.upper() not in found]
+    if missing:
+        raise SystemExit(f"{table} has no {range_name}-range window after DONE for {', '.join(missing)}")
+    return {corner: float(found[corner.upper()]) for corner in CORNERS}
 
 
 def pwl(name, node, steps, supply, start=0):
@@ -271,11 +286,20 @@ def access(range_name, period_ns=None):
     flipped = [4 * bit + select for bit in range(4) if (data >> bit) & 1 != preload(row, 4 * bit + select)]
     discharged = [4 * bit + select for bit in range(4) if not (data >> bit) & 1]
 
+    window = windows(range_name)
     lines = header(f"sram64x4 read access, {range_name} range", stimulus, supply)
+    lines += ["", "* window after DONE's fall at this corner (bench/cosim/launch_table.svh)",
+              ".param window_corners={" + " + ".join(f"corner_{corner}" for corner in CORNERS) + "}",
+              ".param window_after={" + " + ".join(f"corner_{corner} * {window[corner]:.3f}" for corner in CORNERS) + "}",
+              "VWINDOW WINDOW 0 {window_after}",
+              "VWINDOW_CORNERS WINDOW_CORNERS 0 {window_corners}"]
     lines += ["", "* checkerboard preload, output latches at 0"]
     lines += cell_ic(checkerboard(), supply)
     lines += [f".ic v({core(f'xread.xb{bit}.y')})={{{supply}}} v({core(f'xread.xb{bit}.yb')})=0" for bit in range(4)]
     written = [CELL.format(row=row, column=column) for column in flipped]
+    # A 0 is written by WLA and a 1 by WLB. The extraction carries no wire
+    # resistance, so a line is one node from its driver to the far row.
+    lines_off = [f"v({core(('wlb' if (data >> bit) & 1 else 'wla') + str(4 * bit + select))})" for bit in range(4)]
     sensed = [core(f"xread.so{column}") for column in discharged]
     # Waveform of the read of the written word, for the datasheet's plot
     wave_only = [f"v({core(f'rbl{discharged[-1]}')})", f"v({core('sae')})"]
@@ -287,7 +311,7 @@ def access(range_name, period_ns=None):
         ".control",
         "save " + " ".join([f"v(q{bit})" for bit in range(4)] + ["v(vdd)", "v(clk)", f"v({core(f'wl{row}')})", f"v({core('stop')})"]
                            + [f"v({node}_q) v({node}_qb)" for node in written] + [f"v({node})" for node in sensed]
-                           + wave_only),
+                           + wave_only + lines_off + [f"v({core('pre_n')})", "v(xmacro.done)", "v(window)", "v(window_corners)"]),
         OPERATING_POINT,
         "run",
         "set wr_singlescale",
@@ -336,6 +360,50 @@ def access(range_name, period_ns=None):
     lines += [
         "let replica_ratio = (stop_read - wl_read) / sensed",
         "echo \"replica_ratio = $&replica_ratio\"",
+    ]
+    write_rise, write_next = stimulus.clock_rise(0), stimulus.clock_rise(1)
+    lines += [
+        "",
+        "* write end: the last written column line off at the far row, to the precharge turning on",
+        "let line_off = 0",
+    ]
+    for node in lines_off:
+        lines += ["let crossing = -1",
+                  f"meas tran crossing when {node}={LINE_OFF}*supply fall=last from={write_rise:.3f}n to={write_next:.3f}n",
+                  running_max("line_off", "crossing")]
+    lines += [
+        "let precharge_on = -1",
+        f"meas tran precharge_on when v({core('pre_n')})={PRECHARGE_ON}*supply fall=1 from={write_rise:.3f}n",
+        "if (line_off le 0) or (precharge_on le 0)",
+        "  echo \"Error: no written column line or no precharge edge in the write\"",
+        "else",
+        "  let write_end_margin_ns = (precharge_on - line_off) * 1e9",
+        "  echo \"write_end_margin_ns = $&write_end_margin_ns\"",
+        "end",
+        "",
+        "* ready: the published period less the latest DONE fall after its CLK edge and the window after it",
+        "meas tran window find v(window) at=1n",
+        "meas tran window_corners find v(window_corners) at=1n",
+        "let latest = 0",
+        "let missed = 0",
+    ]
+    for index in range(len(stimulus.accesses)):
+        rise = stimulus.clock_rise(index)
+        lines += [f"meas tran clock_edge when v(clk)=half rise=1 from={rise - 0.25 * stimulus.period:.3f}n",
+                  "let done_fall = -1",
+                  f"meas tran done_fall when v(xmacro.done)=half fall=1 from={rise:.3f}n",
+                  "let missed = missed + (done_fall le 0)",
+                  running_max("latest", "(done_fall - clock_edge)")]
+    lines += [
+        "if (missed gt 0) or (abs(window_corners - 1) gt 0.01)",
+        "  echo \"Error: a DONE fall is missing, or the corner's window is not one of the table\"",
+        "else",
+        f"  let ready_margin_ns = {stimulus.period:.3f} - latest * 1e9 - window",
+        "  let done_fall_ns = latest * 1e9",
+        "  echo \"done_fall_ns = $&done_fall_ns\"",
+        "  echo \"window_ns = $&window\"",
+        "  echo \"ready_margin_ns = $&ready_margin_ns\"",
+        "end",
         cpu_line(),
         ".endc",
         ".end",

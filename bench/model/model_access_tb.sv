@@ -135,6 +135,9 @@ module model_access_tb #(
         inputs(1'b0, 1'b0, ROW, 4'd0);
         check_read(2, DATA);
 
+        $display("model_window_flags = %0d", dut.window_flags);
+        $display("model_core_flags = %0d", dut.core.flags);
+        $display("model_read_errors = %0d", errors);
         if (dut.window_flags != 0 || dut.core.flags != 0) begin
             $display("Error: the model flagged %0d CLK edges near DONE's fall and %0d supply or table faults",
                      dut.window_flags, dut.core.flags);

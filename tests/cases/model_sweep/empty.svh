@@ -1,0 +1,1 @@
+// Test table for tests/test_model_sweep.py with no entry
