@@ -67,8 +67,8 @@ XL3 L2 DL VDD VSS rt_slow
 XMI MODE_LOW MODE_N VDD VSS rt_inv
 
 * STOP set: SET_N = not (DF and GO and (MODE_N or WRITE or DL)), one gate after the delay
-* A write skips the low-range delay: the cell's write needs no read current,
-* and the shorter word line brings DONE about 2 ns sooner at ss 0.85 V.
+* A write skips the low-range delay, which only the cell's read current needs.
+* The shorter word line brought the write's DONE 1.4 ns sooner at ss 0.85 V 0 C.
 XPT1 SET_N DF VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPT2 SET_N GO VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XPT3 SET_N MODE_N PT VDD sg13_lv_pmos w=1.80u l=0.13u
@@ -121,14 +121,17 @@ XC3 C2 PCH VDD VSS rt_inv
 * In a write the precharge waits for WRITE_END, the write driver's report that
 * its dummy WLA line is low at the far row, so no RBL is driven into a cell
 * whose WLA or WLB is still open. That holds after a reset too.
-XPPE1 PRE_I WRITE_END VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XPPE2 PRE_I PCH PP VDD sg13_lv_pmos w=1.20u l=0.13u
-XPPE3 PP GON VDD VDD sg13_lv_pmos w=1.20u l=0.13u
-XNPE1 PRE_I WRITE_END NP VSS sg13_lv_nmos w=0.60u l=0.13u
-XNPE2 NP PCH VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-XNPE3 NP GON VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+* The OAI and PRE_ON are twice a plain gate, because in a write the precharge
+* waits for them after WRITE_END.
+XPPE1 PRE_I WRITE_END VDD VDD sg13_lv_pmos w=1.20u l=0.13u
+XPPE2 PRE_I PCH PP VDD sg13_lv_pmos w=2.40u l=0.13u
+XPPE3 PP GON VDD VDD sg13_lv_pmos w=2.40u l=0.13u
+XNPE1 PRE_I WRITE_END NP VSS sg13_lv_nmos w=1.20u l=0.13u
+XNPE2 NP PCH VSS VSS sg13_lv_nmos w=1.20u l=0.13u
+XNPE3 NP GON VSS VSS sg13_lv_nmos w=1.20u l=0.13u
 * buffer for 17 precharge gates and 58 um of wire
-XPB1 PRE_I PRE_ON VDD VSS rt_inv
+XPPB1 PRE_ON PRE_I VDD VDD sg13_lv_pmos w=1.20u l=0.13u
+XNPB1 PRE_ON PRE_I VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XPPB PRE_N PRE_ON VDD VDD sg13_lv_pmos w=2.40u l=0.13u
 XNPB PRE_N PRE_ON VSS VSS sg13_lv_nmos w=1.20u l=0.13u
 

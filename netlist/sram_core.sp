@@ -19,25 +19,25 @@ Xread RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 
 * timing
 Xtimer RBL_REP RWL GO_CORE WRITE WRITE_END MODE_LOW STOP SAE PRE_N DONE VDDA VDD VSS replica_timer
 
-* periphery wires, 0.2 fF/um, along the drawn array (130.9 x 55.6 um)
+* periphery wires, 0.2 fF/um, along the drawn array (56.185 x 54.24 um)
 * The replica column and timer sit on the left, beside the decoder, so RWL
 * and STOP are short; GO_CORE, PRE_N, SAE and COL cross the array's width.
-* PRE_N, SAE and COL run along the column periphery, 131 um
-Cpre PRE_N VSS 26.2f
-Csae SAE VSS 26.2f
-Ccol0 COL0 VSS 26.2f
-Ccol1 COL1 VSS 26.2f
-Ccol2 COL2 VSS 26.2f
-Ccol3 COL3 VSS 26.2f
-* GO_CORE reaches the decoder, the write drivers and the timer, 131 um
-Cgo GO_CORE VSS 26.2f
+* PRE_N, SAE and COL run along the column periphery, 56 um
+Cpre PRE_N VSS 11.2f
+Csae SAE VSS 11.2f
+Ccol0 COL0 VSS 11.2f
+Ccol1 COL1 VSS 11.2f
+Ccol2 COL2 VSS 11.2f
+Ccol3 COL3 VSS 11.2f
+* GO_CORE reaches the decoder, the write drivers and the timer, 56 um
+Cgo GO_CORE VSS 11.2f
 * RWL runs from the decoder into the replica column, 10 um
 Crwl RWL VSS 2f
 * STOP runs from the timer to the decoder's enable, 20 um
 Cstop STOP VSS 4f
 * The write driver's dummy WLA line carries the wire of the heavier drawn
-* column line (WLB0), and WRITE_END runs from its far-row sense to the timer
-Cdwla DWLA VSS 16.3f
+* column line (WLA0), and WRITE_END runs from its far-row sense to the timer
+Cdwla DWLA VSS 18.8f
 Cwrite_end WRITE_END VSS 12f
 
 .ends sram_core

@@ -91,14 +91,14 @@ XLN VSS DWLA VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=16
 XLP VDD DWLA VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=16
 
 * far-row sense, skewed so that it trips only once the line is near VSS
-* A strong pull-down and a narrow pull-up put the trip point near a quarter of
-* VDD. A 0.3 um long pull-up tripped lower but added 0.4 ns at ss 0.85 V.
-XPS DWLA_N DWLA VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-XNS DWLA_N DWLA VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-XPS2 ENDB DWLA_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XNS2 ENDB DWLA_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XPS3 WRITE_END ENDB VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XNS3 WRITE_END ENDB VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* The pull-down is seven times the pull-up, which puts the trip point near a
+* quarter of VDD. WRITE_END drives the timer's precharge gate and 60 um of wire.
+XPS DWLA_N DWLA VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNS DWLA_N DWLA VSS VSS sg13_lv_nmos w=2.0u l=0.13u
+XPS2 ENDB DWLA_N VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XNS2 ENDB DWLA_N VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XPS3 WRITE_END ENDB VDD VDD sg13_lv_pmos w=2.4u l=0.13u
+XNS3 WRITE_END ENDB VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 .ends wd_dummy
 
 * GO gating, word-line gate and drive release, shared by the 16 columns

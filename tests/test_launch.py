@@ -315,7 +315,10 @@ def corner_deck(folder, section, vdd, celsius):
     (folder / ".spiceinit").write_text("set num_threads=1\n" + models)
     (folder / "launch_corner.sp").write_text(
         f".lib {launch.MODELS} {section}\n.include {launch.CELLS}\n.param vdd={vdd}\n.temp {celsius:g}\n")
-    subcircuit = re.search(r"(?ms)^\.subckt sram64x4_seq .*?^\.ends sram64x4_seq", INCLUDE.read_text())[0]
+    # Take the global corner parameters along with the subcircuit that reads them
+    text = INCLUDE.read_text()
+    corners = "".join(re.findall(r"(?m)^\.param corner_\w+=.*\n", text))
+    subcircuit = corners + re.search(r"(?ms)^\.subckt sram64x4_seq .*?^\.ends sram64x4_seq", text)[0]
     (folder / "sequencer.inc").write_text(subcircuit.replace("$ROOT/build/cosim/sequencer.vvp",
                                                              str(folder / "sequencer.vvp")))
     subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(launch.TABLE.parent), "-s", "sequencer_cosim",
