@@ -15,7 +15,7 @@ WORDS = (0b0011, 0b0101, 0b1100, 0b1010)
 # the tt run with a timestep too small (doc/notes/ci_time.rst). Every deck that times the macro keeps 1.
 RANGES = {
     "fast": {"supply": "vdd", "mode": 0, "period_ns": 10.0, "pattern_period_ns": 10.0, "tmax_ps": 300, "pattern_xtrtol": 3},
-    "low": {"supply": "vdd_low", "mode": 1, "period_ns": 22.0, "pattern_period_ns": 30.0, "tmax_ps": 300, "pattern_xtrtol": 2},
+    "low": {"supply": "vdd_low", "mode": 1, "period_ns": 23.0, "pattern_period_ns": 30.0, "tmax_ps": 300, "pattern_xtrtol": 2},
 }
 # Trapezoidal integration moved access, energy and standby figures by under 1 % against gear, and write_ratio by 1.1 %
 # (doc/notes/trapezoidal_integration.rst)

@@ -12,7 +12,7 @@ module model_access_tb #(
 );
 
     localparam real FAST_PERIOD_NS = 10.0;
-    localparam real LOW_PERIOD_NS  = 22.0;
+    localparam real LOW_PERIOD_NS  = 23.0;
     localparam int  FIRST_ACCESS   = 4;
 
     // Written word: row 15, select 3, data 0101

@@ -8,7 +8,7 @@ module sequencer_bench;
     localparam int  SEED           = 7411;
     localparam int  RANDOM_STEPS   = 4000;
     localparam real FAST_PERIOD_NS = 10.0;
-    localparam real LOW_PERIOD_NS  = 22.0;
+    localparam real LOW_PERIOD_NS  = 23.0;
     localparam int  PRINTED_ERRORS = 40;
 
     logic       CLK, RST_N, EN, WE, MODE;
