@@ -53,7 +53,7 @@ XREP12 0 RBL_REP VDDA 0 replica_read
 XREP13 0 RBL_REP VDDA 0 replica_read
 XREP14 RWL RBL_REP VDDA 0 replica_read
 XREP15 RWL RBL_REP VDDA 0 replica_read
-CRBL_REP RBL_REP 0 12.5f
+CRBL_REP RBL_REP 0 10.97f
 
 * PRE_N wire and the precharge gates of the twelve columns left out
 CPRE_N PRE_N 0 22f
@@ -80,7 +80,7 @@ XWC5 DRVN1 DRV1 ARM1 OK DINT1 DINB1 WLA5 WLB5 RBL5 VDD 0 wd_column
 XWC6 DRVN2 DRV2 ARM2 OK DINT1 DINB1 WLA6 WLB6 RBL6 VDD 0 wd_column
 XWC7 DRVN3 DRV3 ARM3 OK DINT1 DINB1 WLA7 WLB7 RBL7 VDD 0 wd_column
 XWDUM OK DWLA WRITE_END VDD 0 wd_dummy
-CDWLA DWLA 0 18.8f
+CDWLA DWLA 0 18.7f
 CWRITE_END WRITE_END 0 12f
 
 * gates of the twelve columns left out, three on each select's lines and twelve on OK
@@ -124,63 +124,63 @@ XN7 WL10 VVSS10 WLA7 WLB7 RBL7 VDDA 0 bitcell
 
 * RBL precharge, sense and drawn wire, as read_column draws each column
 XS5 RBL5 PRE_N SO5 VDDA VDD 0 rbl_sense
-CRBL5 RBL5 0 11.3f
+CRBL5 RBL5 0 11.34f
 XS4 RBL4 PRE_N SO4 VDDA VDD 0 rbl_sense
-CRBL4 RBL4 0 11.3f
+CRBL4 RBL4 0 11.34f
 XS6 RBL6 PRE_N SO6 VDDA VDD 0 rbl_sense
-CRBL6 RBL6 0 11.3f
+CRBL6 RBL6 0 11.34f
 XS7 RBL7 PRE_N SO7 VDDA VDD 0 rbl_sense
-CRBL7 RBL7 0 11.3f
+CRBL7 RBL7 0 11.34f
 
 * gates of the 12 cells of row 10 that are left out, and word-line wire
 XLWN 0 WL10 0 0 sg13_lv_nmos w=3.6u l=0.13u
 XLWP VDDA WL10 VDDA VDDA sg13_lv_pmos w=1.8u l=0.13u
-CWL0 WL0 0 21.9f
-CVV0 VVSS0 0 10.5f
-CWL1 WL1 0 21.9f
-CVV1 VVSS1 0 10.5f
-CWL2 WL2 0 21.9f
-CVV2 VVSS2 0 10.5f
-CWL3 WL3 0 21.9f
-CVV3 VVSS3 0 10.5f
-CWL4 WL4 0 21.9f
-CVV4 VVSS4 0 10.5f
-CWL5 WL5 0 21.9f
-CVV5 VVSS5 0 10.5f
-CWL6 WL6 0 21.9f
-CVV6 VVSS6 0 10.5f
-CWL7 WL7 0 21.9f
-CVV7 VVSS7 0 10.5f
-CWL8 WL8 0 21.9f
-CVV8 VVSS8 0 10.5f
-CWL9 WL9 0 21.9f
-CVV9 VVSS9 0 10.5f
-CWL10 WL10 0 21.9f
-CVV10 VVSS10 0 10.5f
-CWL11 WL11 0 21.9f
-CVV11 VVSS11 0 10.5f
-CWL12 WL12 0 21.9f
-CVV12 VVSS12 0 10.5f
-CWL13 WL13 0 21.9f
-CVV13 VVSS13 0 10.5f
-CWL14 WL14 0 21.9f
-CVV14 VVSS14 0 10.5f
-CWL15 WL15 0 21.9f
-CVV15 VVSS15 0 10.5f
+CWL0 WL0 0 20.75f
+CVV0 VVSS0 0 10.54f
+CWL1 WL1 0 20.75f
+CVV1 VVSS1 0 10.54f
+CWL2 WL2 0 20.75f
+CVV2 VVSS2 0 10.54f
+CWL3 WL3 0 20.75f
+CVV3 VVSS3 0 10.54f
+CWL4 WL4 0 20.75f
+CVV4 VVSS4 0 10.54f
+CWL5 WL5 0 20.75f
+CVV5 VVSS5 0 10.54f
+CWL6 WL6 0 20.75f
+CVV6 VVSS6 0 10.54f
+CWL7 WL7 0 20.75f
+CVV7 VVSS7 0 10.54f
+CWL8 WL8 0 20.75f
+CVV8 VVSS8 0 10.54f
+CWL9 WL9 0 20.75f
+CVV9 VVSS9 0 10.54f
+CWL10 WL10 0 20.75f
+CVV10 VVSS10 0 10.54f
+CWL11 WL11 0 20.75f
+CVV11 VVSS11 0 10.54f
+CWL12 WL12 0 20.75f
+CVV12 VVSS12 0 10.54f
+CWL13 WL13 0 20.75f
+CVV13 VVSS13 0 10.54f
+CWL14 WL14 0 20.75f
+CVV14 VVSS14 0 10.54f
+CWL15 WL15 0 20.75f
+CVV15 VVSS15 0 10.54f
 
 * replica column load: the gates of the idle replica cells and RWL wire
 XLRWL 0 RWL 0 0 sg13_lv_nmos w=4.2u l=0.13u
-CRWL RWL 0 8.6f
+CRWL RWL 0 8.62f
 
 * column lines: the drawn wire of the extracted array, and on the neighbours'
 * lines also the MAL and MP1 gates of their 15 other cells
-CWLA4 WLA4 0 25.6f
+CWLA4 WLA4 0 25.5f
 CWLB4 WLB4 0 24.6f
-CWLA5 WLA5 0 18.8f
+CWLA5 WLA5 0 18.7f
 CWLB5 WLB5 0 17.8f
-CWLA6 WLA6 0 25.6f
+CWLA6 WLA6 0 25.5f
 CWLB6 WLB6 0 24.6f
-CWLA7 WLA7 0 25.6f
+CWLA7 WLA7 0 25.5f
 CWLB7 WLB7 0 24.6f
 
 * preload, with every X node discharged as an earlier access of its row leaves it

@@ -85,7 +85,7 @@ XREP15 RWL RBL_REP VDDA 0 replica_read
 * load VVSS15 with the other 15 cells of row 15, all reading
 * One 15-finger read stack stands for their read buffers, so their summed current
 * varies as 15 independent draws would. Its RBL carries 15 columns of 25 fF each
-* (14 fF of cells, precharge, sense and write driver at tt, 11.3 fF of drawn wire).
+* (14 fF of cells, precharge, sense and write driver at tt, 11.34 fF of drawn wire).
 XMR1_ROW RBL_ROW VDDA X_ROW 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
 XMR2_ROW X_ROW WL15 VVSS15 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
 XPRE_ROW RBL_ROW PRE_N VDDA VDDA sg13_lv_pmos w=9u l=0.13u
@@ -124,19 +124,19 @@ CSO SO 0 0.9f
 * add the wires: the array lines as extracted from the drawn array (column 0,
 * row 15, replica column) and the periphery wires of sram_core.sp, with the
 * read-column gates on SAE and COL
-CWWL15 WL15 0 21.9f
-CWVVSS15 VVSS15 0 10.5f
-CWWLA WLA 0 18.8f
+CWWL15 WL15 0 20.75f
+CWVVSS15 VVSS15 0 10.54f
+CWWLA WLA 0 18.7f
 CWWLB WLB 0 17.8f
-CWRBL RBL 0 11.3f
-CWRWL RWL 0 10.6f
-CWRBL_REP RBL_REP 0 12.5f
+CWRBL RBL 0 11.34f
+CWRWL RWL 0 10.62f
+CWRBL_REP RBL_REP 0 10.97f
 CWGO GO_CORE 0 11.2f
 CWSTOP STOP 0 4f
 CWPRE_N PRE_N 0 11.2f
 CWSAE SAE 0 20.8f
 CWCOL COL 0 14.8f
-CWDWLA DWLA 0 18.8f
+CWDWLA DWLA 0 18.7f
 CWWRITE_END WRITE_END 0 12f
 
 * preload the far cell with 1 and the other 15 with QB = 1

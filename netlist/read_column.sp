@@ -43,7 +43,7 @@ XNM3 NM3 SA3 VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 
 * set and reset, open while SAE is high; SAE is next to the output because it
 * arrives last. MB is ready before SAE, since M settles two stages after SO.
-* The SAE devices are small: SAE reaches eight of these gates and 131 um of wire.
+* The SAE devices are small: SAE reaches eight of these gates and 56 um of wire.
 XPMB MB M VDD VDD sg13_lv_pmos w=0.45u l=0.13u
 XNMB MB M VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XPS1 SN M   VDD VDD sg13_lv_pmos w=0.45u l=0.13u

@@ -107,8 +107,9 @@ XPA3 SAE_I WRITE_N VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XNA1 SAE_I STOP NA1 VSS sg13_lv_nmos w=1.20u l=0.13u
 XNA2 NA1 STOP_DN NA2 VSS sg13_lv_nmos w=1.20u l=0.13u
 XNA3 NA2 WRITE_N VSS VSS sg13_lv_nmos w=1.20u l=0.13u
-* SAE drives the eight set gates of the output latches and 131 um of wire,
-* about 40 fF; 3/1.5 um took 60 ps off the access at ss 1.08 V against 2/1 um
+* SAE drives the eight set gates of the output latches and 56 um of wire,
+* about 21 fF; 3/1.5 um took 60 ps off the access at ss 1.08 V against 2/1 um
+* when the wire was 131 um
 XPSA SAE SAE_I VDD VDD sg13_lv_pmos w=3.00u l=0.13u
 XNSA SAE SAE_I VSS VSS sg13_lv_nmos w=1.50u l=0.13u
 
@@ -129,7 +130,7 @@ XPPE3 PP GON VDD VDD sg13_lv_pmos w=2.40u l=0.13u
 XNPE1 PRE_I WRITE_END NP VSS sg13_lv_nmos w=1.20u l=0.13u
 XNPE2 NP PCH VSS VSS sg13_lv_nmos w=1.20u l=0.13u
 XNPE3 NP GON VSS VSS sg13_lv_nmos w=1.20u l=0.13u
-* buffer for 17 precharge gates and 58 um of wire
+* buffer for 17 precharge gates and 56 um of wire
 XPPB1 PRE_ON PRE_I VDD VDD sg13_lv_pmos w=1.20u l=0.13u
 XNPB1 PRE_ON PRE_I VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XPPB PRE_N PRE_ON VDD VDD sg13_lv_pmos w=2.40u l=0.13u

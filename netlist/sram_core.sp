@@ -37,7 +37,7 @@ Crwl RWL VSS 2f
 Cstop STOP VSS 4f
 * The write driver's dummy WLA line carries the wire of the heavier drawn
 * column line (WLA0), and WRITE_END runs from its far-row sense to the timer
-Cdwla DWLA VSS 18.8f
+Cdwla DWLA VSS 18.7f
 Cwrite_end WRITE_END VSS 12f
 
 .ends sram_core
