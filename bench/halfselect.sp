@@ -22,8 +22,8 @@ CLOB LOB 0 10f
 XBLO LO LOB VDD 0 sg13g2_buf_1
 
 * GO and write data: a write 0 at 4 ns, a write 1 at 18 ns
-* DIN changes at 16 ns, while GO is low, because a write at ss 0.85 V runs
-* until about 10 ns after GO rises, as the sequencer holds DIN.
+* DIN changes at 16 ns, while GO is low, since the sequencer holds DIN through
+* an access and the replica timer's write at ss 0.85 V outlasts 11 ns.
 VGO GOS 0 PULSE(0 {vdd_low} 4n 100p 100p 10n 14n 2)
 RGO GOS GOB 1k
 CGOB GOB 0 10f

@@ -172,10 +172,15 @@ Review of the drawn array
    * - R20
      - In a write of 0 by WLA the precharge can return while WLA is still high at the far row.
      - Low
-     - Not built in this revision. The precharge still returns three gates after STOP's delayed copy, and the write driver still holds the RBL at the written level until after WLA and WLB fall. Gating the precharge on the write driver's release changes the write's DONE and so the minimum cycle, the model's table and every whole-macro figure.
-     - Listed in signoff/pending (review_write_end_race).
+     - The write ends by logic. The write driver drives a dummy WLA line of its own (wd_dummy), the same NAND3 and driver as a column's WLA with ARM and data held high, loaded with the gates of 16 cells and the drawn wire of the heavier column line. A skewed inverter at its far end reports WRITE_END once the line is near VSS, and the timer's precharge gate returns the precharge only when WRITE_END is high, in an access (PCH) or after a reset (GO low). In the access benches the precharge turns on 0.47 ns (fast range) and 0.99 ns (low range) after the last written column line falls below a tenth of the supply at ss_cold, 85 C, and 0.35 ns at sf_cold, 85 C, in the fast range (signoff sim of access_fast and access_low, commit d7ee69b). The half-select bench now takes STOP and PRE_N from the replica timer with read_column's precharge device (doc/notes/halfselect_data_timing.rst).
+     - Rows write_end_margin_fast and write_end_margin_low (at least 0 ns, every corner, 0 and 85 C); halfselect_flips with the timer's PRE_N.
    * - R21
-     - The cell is 7.65 by 3.45 um because each device is its own generator cell, and every read swings all 16 RBLs to 0 V.
+     - The cell was 7.65 by 3.45 um because each device was its own generator cell, and every read swings all 16 RBLs to 0 V.
      - Medium
-     - Not built in this revision. A cell with shared diffusion needs a new layout script, extraction and a rerun of every whole-macro row.
-     - Listed in signoff/pending (review_cell_area).
+     - The cell is redrawn from the same generators with shared diffusion: X, VL and VR carry no contact, MNL and MAL share the Q contact, MAR and MNR share QB, and MP1 and MP3 share VDDA. The generator contacts both ends of every device, so the script erases the shared end and paints the node. The cell is 3.305 by 3.39 um (11.20 um2, against 26.4 um2), and the array with its replica column 56.2 by 54.2 um (3,047 um2 of grid, 11.9 um2 a bit). WLB and RBL run on Metal4, because on Metal2 beside WLA they coupled 13 fF into it (doc/notes/array_column_coupling.rst). Extracted wire of the array as signed off (signoff/sram_array.toml, commit 3bf512a): WL0 20.75 fF, RBL0 11.34 fF, WLA0 18.70 fF, WLB0 17.80 fF, VVSS15 10.54 fF, RWL 8.62 fF and RBL_REP 10.97 fF. The replica's VDDA strap sits 0.44 um clear of RBL_REP, so the replica line is 3 % under a real RBL. WL0 and RBL0 stay above the 12 fF and 8 fF aimed at, because WL still needs a Metal2 line in every cell to join the gates of MR2 and MP2, and RBL a via stack at every MR1 drain.
+     - signoff/sram_array.toml (DRC, LVS, array_hold and the contact fault); every whole-macro row on the new extraction.
+   * - R22
+     - The published minimum period did not clear DONE's window after the write at ss_cold, 85 C (fast range) and 0 C (low range).
+     - High
+     - GO's fall resets every slow stage of the SAE and restore chains at once (rt_slow_set and rt_slow_clear), and DONE is one NAND4 of the restore flag, the detector, RWL and GO, so it falls two gates after GO. The SAE pulse and the RBL restore keep their widths. A write skips the low range's extra replica delay, which only the read current needs. The restore flag starts from the precharge's return within the access, not from PRE_ON, which passed a false DONE at the start of every low-range access in the first cut (doc/notes/done_false_start.rst). The write's DONE now falls 7.78 ns (fast range, 85 C) and 17.36 ns (low range, 0 C) after CLK at ss_cold, against 9.00 and 19.76 ns before (signoff sim of access_fast and access_low, commit d7ee69b). ``make cycle`` now also fails a period whose next edge falls in the window. The fast range keeps 10 ns. The low range is published at 23 ns, because 22 ns left 1.67 ns of the 2.2 ns asked at ss_cold, 0 C.
+     - Rows ready_margin_fast and ready_margin_low (a tenth of the published period, every corner, 0 and 85 C); model_sweep_flags and model_sweep_read_errors (the model's access harness at every entry of its timing table at the published periods).

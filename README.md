@@ -102,20 +102,21 @@ The array is simulated as extracted from its layout, with capacitance only. The 
 
 ## Layout
 
-The bit-cell array and its replica column are drawn by one Magic script, layout/sram_array.tcl, from the kit's sg13_lv device generators (`make layout` writes build/layout/). Each cell has an nmos row and a pmos row, with every nmos and pmos pair in a column on one gate. WL and VVSS run across on Metal3, and WLA, WLB and RBL run down on Metal2. VSS and VDDA are Metal1 rails on the cell edges, shared by mirrored rows, and every row carries its own substrate tie strip under VSS and well tie strip under VDDA. The replica column sits on the left, beside the row decoder and the replica timer, and keeps the real cell's devices, RBL and neighbours. Its RWL line takes the WLA track, and the row lines pass over it without contact.
+The bit-cell array and its replica column are drawn by one Magic script, layout/sram_array.tcl, from the kit's sg13_lv device generators (`make layout` writes build/layout/). The cell has three device rows between its VSS and VDDA rails: the read stack (MR1 and MR2), the storage and access row (MNL, MAL, MAR and MNR) and the pmos row. Devices share their diffusion: X, VL and VR carry no contact, MNL and MAL share the Q contact, MAR and MNR share QB, and MP1 and MP3 share VDDA. The generator contacts both ends of every device, so the script erases the shared end of a generated device and paints the node itself. WL and VVSS run across on Metal3. WLA runs down on Metal2, and WLB and RBL on Metal4, because WLA and WLB side by side on Metal2 coupled 13 fF (doc/notes/array_column_coupling.rst). VSS and VDDA are Metal1 rails on the cell edges, shared by mirrored rows, and every row carries its own substrate tie strip under VSS and well tie strip under VDDA. The bit cells have no Metal2 track to spare, so the replica column straps the rails of all rows together (doc/notes/array_rail_straps.rst).
 
 | Figure | Value | Source |
 |---|---|---|
-| Cell pitch | 7.65 um x 3.45 um | layout/sram_array.tcl |
-| Array area (256 cells and 16 replica cells) | 7,270 um2, 28.4 um2 a bit | signoff run of signoff/sram_array.toml, extracted |
-| Array wiring capacitance | 2,626 fF | the same run, capacitance-only extraction |
+| Cell pitch | 3.305 um x 3.39 um (11.20 um2) | layout/sram_array.tcl |
+| Array outline (256 cells and 16 replica cells) | 56.2 um x 54.2 um, 3,047 um2, 11.9 um2 a bit | the same |
+| Array area as signoff measures it, N-well overhang included | 3,111 um2 | signoff run of signoff/sram_array.toml, commit 3bf512a |
+| Array wiring capacitance | 1,369 fF | the same run, capacitance-only extraction |
 | Hold current of the array alone, ff, 85 C, 0.95 V, RBLs precharged | 276 nA (limit of the array row: 500 nA) | the same run, extracted |
+
+The extracted wire of the lines that the periphery drives, each the sum of the capacitors on that net (signoff run of signoff/sram_array.toml, commit 3bf512a), is WL0 20.75 fF, VVSS15 10.54 fF, WLA0 18.70 fF, WLB0 17.80 fF, RBL0 11.34 fF, RWL 8.62 fF and RBL_REP 10.97 fF. WL0 and RBL0 stay above the 12 fF and 8 fF aimed at (design review R21, listed in signoff/pending), because WL needs a Metal2 line in every cell to join the gates of MR2 and MP2, and RBL a via stack at every MR1 drain (doc/notes/straight_wl_poly.rst).
 
 signoff/sram_array.toml of kind analog gives the array's own verdict: zero DRC errors in the kit's KLayout deck, an LVS match of the bit cell, the replica cell and the array, and the hold-current row at tt, ss_cold and ff_hot. A planted fault that leaves out the via from MR1's drain to RBL must fail its LVS, and does.
 
 signoff/sram64x4.toml gives the array the same layout, so every whole-macro bench simulates the extracted array. scripts/gen_array.py types the schematic array out flat, with each cell's inner nets named as the extraction names them (xr0c0_q for Q of row 0, column 0), so one bench probes both. A preload or probe that misses a net is an ngspice error, and signoff voids such a run.
-
-The cell is larger than the 3.4 um by 2.0 um that the periphery was first sized for, so the drawn lines carry more capacitance than planned (19.4 fF against 11.6 fF on WL0 and 11.0 fF against 6.4 fF on RBL0). doc/notes/drawn_array_energy_access.rst gives what this did to the read energy and the access, and how the periphery was changed.
 
 ### Rule figures
 
@@ -125,11 +126,11 @@ A substrate tie is P+ active outside N-well with a contact under Metal1. A wide 
 
 | Rule | Limit | Array |
 |---|---|---|
-| LU.b, farthest point of N+ active outside N-well from a substrate tie | at most 20 um | 0.85 um |
-| M1.e, space beside a wide Metal1 line | at least 0.22 um | no wide line |
+| LU.b, farthest point of N+ active outside N-well from a substrate tie | at most 20 um | 1.76 um |
+| M1.e, space beside a wide Metal1 line | at least 0.22 um | 512 wide lines, none with a neighbour within 2.0 um over more than 1 um |
 | Mn.e, space beside a wide Metal2 to Metal5 line | at least 0.24 um | no wide line |
 
-The figures are from `make rules` on the layout that `make layout` draws from this revision's layout/sram_array.tcl. The VSS and VDDA rails are exactly 0.30 um wide, so they are not wide lines. Note that a Metal1 wire runs 0.19 um from the VSS rail for 3.3 um in the bit cell, so a wider rail would break M1.e.
+The figures are from `make rules` on the layout that `make layout` draws from this revision's layout/sram_array.tcl. The tie strips have gaps beside MR1, MR2 and MP2, which would otherwise sit too close to the rails, so the farthest N+ point is 1.76 um from a tie (doc/notes/bitcell_tie_gaps.rst).
 
 ### Pictures
 
@@ -154,14 +155,14 @@ make test     # unit tests and the whole sign-off, as CI runs them
 
 ## Timing
 
-Each access runs from one rising CLK edge to DONE. The sequencer raises GO, the replica timer raises DONE once the precharge has restored the bitlines, and the sequencer then drops GO. DONE stays high until every chain of the timer is back at rest. The macro is ready for the next access when GO and DONE are both low, and a rising CLK edge that comes while it is busy is ignored whole: no input is sampled and no register changes.
+Each access runs from one rising CLK edge to DONE's fall. The sequencer raises GO, the replica timer raises DONE once the precharge has restored the bitlines, and the sequencer then drops GO. GO's fall resets every chain of the timer at once, and DONE falls two gates later. The macro is ready for the next access when GO and DONE are both low, and a rising CLK edge that comes while it is busy is ignored whole: no input is sampled and no register changes.
 
 | Range | Minimum clock period | Minimum CLK low time | Measured minimum at ss_cold |
 |---|---|---|---|
 | Fast (1.08 to 1.32 V) | 10 ns | 5 ns | 9.00 ns |
-| Low-voltage (0.85 to 0.95 V) | 22 ns | 11 ns | 20.0 ns |
+| Low-voltage (0.85 to 0.95 V) | 23 ns | 11.5 ns | 20.5 ns |
 
-`make cycle` bisects the clock period of each range with the access bench at ss_cold, at 0 and 85 C, on the extracted array with the routed sequencer's launch, and confirms the minimum at ff_hot (doc/timing.rst lists every step, on commit d6d8726). The routed launch raised the low range's minimum from 19.0 to 20.0 ns, so its published period went from 21 to 22 ns (doc/notes/routed_launch_cycle.rst). The published period adds at least 10 % to the measured minimum, and every whole-macro bench runs at it, except the low range's functional pattern, which keeps 30 ns so that its 0.80 V stretch run (below the range) does not lose a read. The clock keeps a 50 % duty cycle, so the CLK low time is half the period; other duty cycles are not characterised. An edge that comes before the macro is ready is ignored, so a clock faster than the minimum loses accesses.
+`make cycle` bisects the clock period of each range with the access bench at ss_cold, at 0 and 85 C, on the extracted array with the routed sequencer's launch, and confirms the minimum at ff_hot (doc/timing.rst lists every step, on commit d7ee69b). A period passes when both reads hold their data and the next edge clears the sequencer's window after the write's DONE fall. The published period adds at least 10 % to the measured minimum, and the ready_margin rows check it at every corner and temperature. The low range went from 22 to 23 ns when the write came to end by logic (doc/notes/low_range_period.rst). Every whole-macro bench runs at the published period except the low range's functional pattern, which keeps 30 ns.
 
 Read access is timed from CLK at the macro pin crossing half the supply to the last Q bit crossing half the supply. Q changes only while SAE is high in a read and holds its value through writes and idle cycles.
 

@@ -66,7 +66,7 @@ The sequencer registers the inputs and raises GO. A read turns the precharge off
 | Range | MODE | VDD = VDDA | Temperature | Minimum clock period | Minimum CLK low time |
 |---|---|---|---|---|---|
 | Fast | 0 | 1.08 to 1.32 V | 0 to 85 C | 10 ns | 5 ns |
-| Low-voltage | 1 | 0.85 to 0.95 V | 0 to 85 C | 22 ns | 11 ns |
+| Low-voltage | 1 | 0.85 to 0.95 V | 0 to 85 C | 23 ns | 11.5 ns |
 
 Change the supply between the ranges only with EN low, and set MODE for the new range at the first access after the change. The clock was characterised at a 50 % duty cycle only.
 
@@ -101,14 +101,14 @@ The plot above is from `make plots` (sim, commit b992024, extracted, tt, each ra
 
 ### Clock
 
-An access runs from one rising CLK edge until the replica timer has raised DONE and every chain of the timer is back at rest. The macro is ready for the next access when the sequencer's GO and the timer's DONE are both low. A rising CLK edge that comes while the macro is busy is ignored whole: no input is sampled and no register changes. A clock faster than the minimum period therefore loses accesses.
+An access runs from one rising CLK edge until DONE falls again. The replica timer raises DONE once the bitlines are restored, the sequencer then drops GO, and GO's fall resets every chain of the timer at once, so DONE falls two gates later. The macro is ready for the next access when the sequencer's GO and the timer's DONE are both low. A rising CLK edge that comes while the macro is busy is ignored whole: no input is sampled and no register changes. A clock faster than the minimum period therefore loses accesses.
 
 | Range | Measured minimum period at ss_cold | Published minimum period | Published minimum CLK low time |
 |---|---|---|---|
 | Fast | 9.00 ns | 10 ns | 5 ns |
-| Low-voltage | 20.0 ns | 22 ns | 11 ns |
+| Low-voltage | 20.5 ns | 23 ns | 11.5 ns |
 
-The minimum was bisected with `make cycle` at ss_cold, 0 and 85 C (sim, commit d6d8726, extracted) and confirmed at ff_hot. doc/timing.rst lists every step.
+A period passes when both reads after the write return their data and the next CLK edge clears the window after the write's DONE fall (below). The minimum was bisected with `make cycle` at ss_cold, 0 and 85 C (sim, commit d7ee69b, extracted, with the first redrawn array) and confirmed at ff_hot, and the published period adds at least 10 %, rounded up to a whole nanosecond. doc/timing.rst lists every step. The ready_margin rows check the published period at every corner and temperature: the period, less the write's DONE fall after its CLK edge, less the window, must be at least a tenth of the period. At ss_cold they give 1.25 ns (fast range, 85 C) and 2.93 ns (low range, 0 C) (sim, commit af1d5ed, extracted). The low range was published at 22 ns before the write was ended by logic (doc/notes/low_range_period.rst).
 
 An edge that comes close to DONE's fall can be taken by some of the sequencer's registers and not by others, and can then write a word that is neither old nor new. Keep every rising edge outside the window after DONE's fall below. The window comes from the routed sequencer's DONE paths (routed, slow, typical and fast Liberty, 5 % derate) in the fast range, and from the same paths scaled by the kit cells' measured slow-down at the low supply, with 25 % margin, in the low-voltage range (`make launch`, bench/cosim/launch_table.svh). At the published minimum period an edge never falls in it. The model flags such an edge (see Views).
 
@@ -186,12 +186,12 @@ The butterfly and the ramp are the nominal cell at tt, 0.85 V, 27 C (`make plots
 
 | Item | Size | Source |
 |---|---|---|
-| Bit cell | 7.65 x 3.45 um (26.4 um2) | layout/sram_array.tcl |
-| Drawn array with its replica column | 130.9 x 55.6 um, 7,270 um2, 28.4 um2 a bit | CI 84537f0, signoff/sram_array.toml |
+| Bit cell | 3.305 x 3.39 um (11.20 um2) | layout/sram_array.tcl |
+| Drawn array with its replica column | 56.2 x 54.2 um, 3,047 um2, 11.9 um2 a bit | layout/sram_array.tcl; signoff measures 3,111 um2 with the N-well overhang |
 | Routed sequencer | 99 cells, 1,754.5 um2 of cells (65 um core in a 100 um test die) | routed, sequencer_flow bench |
-| Planned macro outline | about 157 x 97 um (15,200 um2, 59 um2 a bit) | estimate, not drawn |
+| Planned macro outline | about 83 x 125 um (10,400 um2, 41 um2 a bit) | estimate, not drawn |
 
-The periphery is not drawn. The planned outline puts the row decoder, go_delay and the replica timer (364 devices) in a 26 um strip left of the array, the write driver and read column (788 devices) in a 24 um strip below it, and the sequencer's cells at 65 % utilisation in a further 17 um strip along the bottom. Each strip takes 4 um2 a device, which is the kit's inverter and NAND2 (1.8 to 2.7 um2 a device) at about 60 % utilisation. The periphery's wire estimates in netlist/sram_core.sp follow the same floorplan.
+The periphery is not drawn. The planned outline puts the row decoder, go_delay and the replica timer (about 390 devices) in a 27 um strip left of the array, the write driver and read column (about 810 devices) in a 38 um strip below the array and that strip, and the sequencer's cells at 65 % utilisation in a further 33 um strip along the bottom. Each strip takes 4 um2 a device, which is the kit's inverter and NAND2 (1.8 to 2.7 um2 a device) at about 60 % utilisation. The periphery's wire estimates in netlist/sram_core.sp follow the same floorplan.
 
 ![Drawn array, bottom left corner with the replica column](layout_array_corner.png)
 
@@ -221,7 +221,7 @@ The model's read access against the extracted macro at tt, 27 C (model bench, CI
 
 ## Known limits
 
-- The end of a write is ordered by gate delays, not by logic (design review, section "Review of the drawn array", R20). The precharge returns three gates after the replica timer's delayed STOP, while the write driver holds the written RBLs until after WLA and WLB fall. In the access bench's write of row 15 at ss_cold in the fast range, the precharge turned on 40 ps (85 C) and 130 ps (0 C) before WLB fell; that RBL was driven high, so no cell was disturbed. A write of 0 by WLA at the far row with this order has not been simulated, and the half-select bench times its precharge with an independent pulse. It is listed as open in signoff/pending.
+- The drawn array's lines carry more wire than the redrawn cell aimed at: 20.75 fF on WL0 against 12 fF and 11.34 fF on RBL0 against 8 fF (design review R21, listed in signoff/pending). The fast range's read access at ss_cold, 85 C, is 3.686 ns (sim, commit af1d5ed, extracted) against the 3.6 ns that the redrawn array was budgeted at, and 4 ns remains the limit.
 - The periphery is not drawn, so the outline, its wires and its DRC and LVS are estimates or not done (Area, Verification status).
 - The low-voltage range has no Liberty: its setup and hold times and its DONE window are the fast range's scaled by measured cell ratios (Timing).
 
