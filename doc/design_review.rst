@@ -172,7 +172,7 @@ Review of the drawn array
    * - R20
      - In a write of 0 by WLA the precharge can return while WLA is still high at the far row.
      - Low
-     - The write ends by logic. The write driver drives a dummy WLA line of its own (wd_dummy), the same NAND3 and driver as a column's WLA with ARM and data held high, loaded with the gates of 16 cells and the drawn wire of the heavier column line. A skewed inverter at its far end reports WRITE_END once the line is near VSS, and the timer's precharge gate returns the precharge only when WRITE_END is high, in an access (PCH) or after a reset (GO low). In the access benches the precharge turns on 0.47 ns (fast range) and 0.99 ns (low range) after the last written column line falls below a tenth of the supply at ss_cold, 85 C, and 0.35 ns at sf_cold, 85 C, in the fast range (signoff sim of access_fast and access_low, commit d7ee69b). The half-select bench now takes STOP and PRE_N from the replica timer with read_column's precharge device (doc/notes/halfselect_data_timing.rst).
+     - The write ends by logic. The write driver drives a dummy WLA line of its own (wd_dummy), the same NAND3 and driver as a column's WLA with ARM and data held high, loaded with the gates of 16 cells and the drawn wire of the heavier column line. A skewed inverter at its far end reports WRITE_END once the line is near VSS, and the timer's precharge gate returns the precharge only when WRITE_END is high, in an access (PCH) or after a reset (GO low). In the access benches the precharge turns on at least 0.183 ns (fast range, ff_hot, 0 C) and 0.362 ns (low range, ff_hot, 85 C) after the last written column line falls below a tenth of the supply, and 0.47 and 0.99 ns after it at ss_cold, 85 C (CI run of commit 2c3cd16). The half-select bench now takes STOP and PRE_N from the replica timer with read_column's precharge device (doc/notes/halfselect_data_timing.rst).
      - Rows write_end_margin_fast and write_end_margin_low (at least 0 ns, every corner, 0 and 85 C); halfselect_flips with the timer's PRE_N.
    * - R21
      - The cell was 7.65 by 3.45 um because each device was its own generator cell, and every read swings all 16 RBLs to 0 V.
@@ -182,5 +182,5 @@ Review of the drawn array
    * - R22
      - The published minimum period did not clear DONE's window after the write at ss_cold, 85 C (fast range) and 0 C (low range).
      - High
-     - GO's fall resets every slow stage of the SAE and restore chains at once (rt_slow_set and rt_slow_clear), and DONE is one NAND4 of the restore flag, the detector, RWL and GO, so it falls two gates after GO. The SAE pulse and the RBL restore keep their widths. A write skips the low range's extra replica delay, which only the read current needs. The restore flag starts from the precharge's return within the access, not from PRE_ON, which passed a false DONE at the start of every low-range access in the first cut (doc/notes/done_false_start.rst). The write's DONE now falls 7.78 ns (fast range, 85 C) and 17.36 ns (low range, 0 C) after CLK at ss_cold, against 9.00 and 19.76 ns before (signoff sim of access_fast and access_low, commit d7ee69b). ``make cycle`` now also fails a period whose next edge falls in the window. The fast range keeps 10 ns. The low range is published at 23 ns, because 22 ns left 1.67 ns of the 2.2 ns asked at ss_cold, 0 C.
+     - GO's fall resets every slow stage of the SAE and restore chains at once (rt_slow_set and rt_slow_clear), and DONE is one NAND4 of the restore flag, the detector, RWL and GO, so it falls two gates after GO. The SAE pulse and the RBL restore keep their widths. A write skips the low range's extra replica delay, which only the read current needs. The restore flag starts from the precharge's return within the access, not from PRE_ON, which passed a false DONE at the start of every low-range access in the first cut (doc/notes/done_false_start.rst). The write's DONE now falls 7.73 ns (fast range, 85 C) and 17.10 ns (low range, 0 C) after CLK at ss_cold, against 9.00 and 19.76 ns before, which leaves ready margins of 1.253 ns at 10 ns and 2.931 ns at 23 ns (CI run of commit 2c3cd16). ``make cycle`` now also fails a period whose next edge falls in the window. The fast range keeps 10 ns. The low range is published at 23 ns, because 22 ns left 1.93 ns of the 2.2 ns asked at ss_cold, 0 C (doc/notes/low_range_period.rst).
      - Rows ready_margin_fast and ready_margin_low (a tenth of the published period, every corner, 0 and 85 C); model_sweep_flags and model_sweep_read_errors (the model's access harness at every entry of its timing table at the published periods).

@@ -184,3 +184,19 @@ Not taken
 The measurements of the second change ran on an 8-core AMD EPYC (family 25) virtual machine, on which eight copies of access_fast at tt side by side took 166 to 172 s of analysis each, against 157 s for two. The runs hardly slow each other there. A pattern run at tt took 1,374 s there against 1,956 s in the CI run of 82949cb above.
 
 The run counts are set by the locked rows: eleven pattern runs, twenty access runs and forty mismatch samples at each of five corners. With the device evaluation fixed by the kit's model and the decks that time the macro held at trtol 1, the operating point, the order of the runs, the pattern decks' tolerance and the bench's own periphery were the parts of the CPU time left to cut.
+
+On a slower machine
+-------------------
+
+The clean-clone CI run of commit 2c3cd16 (the redrawn cell, the write ended by logic and the timer that resets on GO) passed in 5,936 s, 99 minutes, with 43,695 s of CPU, on an 8-thread Intel Xeon at 2.0 GHz. That is over the 60 minutes that CI must keep, and signoff/pending lists it (ci_wall_time).
+
+The bit-cell decks, which that commit did not change, took 0.34 to 0.85 s (snm) and 0.52 to 1.37 s (wm) a run, against 0.2 to 0.4 s and 0.3 to 0.5 s in the CI run of b0b7686. Side by side on the Xeon, with the same load, the design before and after the change took:
+
+=====================================  ============  ============
+Run                                    2dccd2c       2c3cd16
+=====================================  ============  ============
+access_fast at tt, 0 C                 337.5 s       314.9 s
+replica_margin at ss_cold, 2 samples   38.5, 39.4 s  39.1, 39.3 s
+=====================================  ============  ============
+
+So the design runs no slower than before, and the Xeon takes 1.7 to 2 times as long as the EPYC for the same deck. On the EPYC the run would be near the 52 minutes of b0b7686, an estimate and not a run.

@@ -106,7 +106,7 @@ fs_hot   40    24.4      20.6 to 34.7
 On the drawn array
 ------------------
 
-The results above were taken with the planned array's wire loads (6.4 fF on each column line, 11.6 fF on each row line) and the row decoder before its trim for read energy. The bench now carries the drawn array's extracted line capacitance (WL15 19.4 fF, VVSS15 15.6 fF, WLA 15.1 fF, WLB 16.3 fF, RBL 11.0 fF, RWL 8.6 fF plus 2 fF of periphery, RBL_REP 9.75 fF), the periphery wires of sram_core.sp, and the trimmed decoder (8 um VVSS pull-downs and a 20 um footer, doc/notes/drawn_array_energy_access.rst). The heavier RBL and the weaker footer slow the real cell more than the replica, so every replica_ratio fell. The run was ``signoff sim signoff/sram64x4.toml replica_margin -j 6`` on the netlists of commit 7fee415, 40 samples at each corner at its own temperature:
+The results above were taken with the planned array's wire loads (6.4 fF on each column line, 11.6 fF on each row line) and the row decoder before its trim for read energy. From commit 7fee415 the bench carried the first drawn array's extracted line capacitance (WL15 19.4 fF, VVSS15 15.6 fF, WLA 15.1 fF, WLB 16.3 fF, RBL 11.0 fF, RWL 8.6 fF plus 2 fF of periphery, RBL_REP 9.75 fF), the periphery wires of sram_core.sp, and the trimmed decoder (8 um VVSS pull-downs and a 20 um footer, doc/notes/drawn_array_energy_access.rst). The heavier RBL and the weaker footer slow the real cell more than the replica, so every replica_ratio fell. The run was ``signoff sim signoff/sram64x4.toml replica_margin -j 6`` on the netlists of commit 7fee415, 40 samples at each corner at its own temperature:
 
 =======  ==================  =====  =====  ==============
 Corner   Figure              Mean   Sigma  Mean - 3 sigma
@@ -152,6 +152,22 @@ ss_cold  write_ratio_low     6.083
 =======  ==================  ==============
 
 (``signoff sim signoff/sram64x4.toml replica_margin --corner ss_cold -j 3``, 40 samples, schematic.) The fast range is unchanged, because the longer stage sits only in the low-range chain. The access_low bench at ss_cold, 0 C, then gave replica_ratio 2.072 against 1.946 and t_access_ns 8.849 against 8.580. A run took 19.0 to 37.0 s of CPU in that run, with other runs sharing the machine. The other corners are in the CI run that the README names.
+
+On the redrawn cell
+-------------------
+
+The redrawn cell (design review R21) gives the bench WL15 20.75 fF, VVSS15 10.54 fF, WLA 18.70 fF, WLB 17.80 fF, RBL 11.34 fF, RWL 8.62 fF plus 2 fF of periphery and RBL_REP 10.97 fF, and its timer resets on GO and ends the write on the write driver's dummy WLA line. The first drawing put RBL_REP at 12.5 fF against 11.3 fF on RBL0, because the replica's VDDA strap ran beside it; moving the strap 0.44 um clear brought RBL_REP within 3 % of a real RBL. At ss_cold, 40 samples (``signoff sim signoff/sram64x4.toml replica_margin --corner ss_cold -j 3`` on commit af1d5ed, schematic):
+
+=======  ==================  ==============
+Corner   Figure              Mean - 3 sigma
+=======  ==================  ==============
+ss_cold  replica_ratio_fast  1.250
+ss_cold  replica_ratio_low   1.350
+ss_cold  write_ratio_fast    5.350
+ss_cold  write_ratio_low     4.571
+=======  ==================  ==============
+
+The low range's write ratio fell from 6.08 because a write now skips the low range's extra replica delay.
 
 Running the bench
 -----------------

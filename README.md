@@ -18,8 +18,8 @@ The datasheet, doc/datasheet.md, gives the pins, operating conditions, timing, p
  +--v--------v-+   +------v-----------+         +-----v-----------+-+   |
  | row_decoder |   | write_driver     |  STOP   | replica_timer     |   |
  | 4-to-16,    |<--| RBL write drive, |<--------| detector, delay,  |   |
- | WL, VVSS,   |   | then WLA/WLB     |         | STOP, SAE, PRE_N, |   |
- | RWL drivers |   +--+--------+------+         | DONE              |   |
+ | WL, VVSS,   |   | then WLA/WLB     |-------->| STOP, SAE, PRE_N, |   |
+ | RWL drivers |   +--+--------+------+WRITE_END| DONE              |   |
  +--+------+---+      |WLA/WLB |RBL             +--^-------+--------+   |
     |WL    |VVSS      |        |      PRE_N, SAE   |RBL_REP|            |
     |      |          |        |   +---------------+-------v--------+   |
@@ -33,7 +33,7 @@ The datasheet, doc/datasheet.md, gives the pins, operating conditions, timing, p
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 84537f0 (`signoff run` of both configurations, whole, with an empty HOME). Both signoff/sram_array.toml and signoff/sram64x4.toml ended SIGNOFF PASS, and the four planted faults were caught. signoff/pending lists three items of the project's own, which gate nothing: the mismatch bench's cost (Simulation cost), and the review's R20 and R21 (doc/design_review.rst). The whole-macro rows ran on the array as extracted from its layout (capacitance only) with the schematic periphery and its estimated wires, and the sequencer in d_cosim with the routed launch of each corner. The bit-cell rows (snm, wm, halfselect) and the mismatch bench ran on the schematic. The worst value over the corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and temperatures that each row names is shown. The commits after 84537f0 change documents, find the whole-macro decks' operating points by a short transient (commit 82949cb), run the pattern decks at a looser time-step tolerance and trim the half-select bench's write driver to the slices of its data bit (commits bf04118 and b0b7686). The CI runs of 82949cb and b0b7686 gave the same row figures, to the digits given here, and the same as 84537f0 except replica_margin_fast (1.786), write_time_margin_low (4.160) and model_agreement (0.069 %, the fast range's macro access at 2.3766 ns). The pattern and half-select rows and the cost figures below are from the CI run of b0b7686.
+Every figure below comes from one `.ci/run` on a clean clone of commit 2c3cd16 (`signoff run` of both configurations, whole, with an empty HOME). Both signoff/sram_array.toml and signoff/sram64x4.toml ended SIGNOFF PASS, and the four planted faults were caught. signoff/pending lists three items of the project's own, which gate nothing: the mismatch bench's cost (Simulation cost), the redrawn cell's WL and RBL wire above the 12 fF and 8 fF aimed at, and the fast range's read access above the 3.6 ns that the redrawn array was budgeted at (doc/design_review.rst, R21). The whole-macro rows ran on the array as extracted from its layout (capacitance only) with the schematic periphery and its estimated wires, and the sequencer in d_cosim with the routed launch of each corner. The bit-cell rows (snm, wm, halfselect) and the mismatch bench ran on the schematic. The worst value over the corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and temperatures that each row names is shown. The commits after 2c3cd16 change documents and the project's own rows of signoff/pending only.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
@@ -41,15 +41,15 @@ Every figure below comes from one `.ci/run` on a clean clone of commit 84537f0 (
 | Functional pattern, fast range, every corner | 0 failures | 0 | all five corners | met, extracted array |
 | Functional pattern, low-voltage range, every corner | 0 failures | 0 | all five corners | met, extracted array |
 | Functional pattern at 0.80 V, ss_cold (stretch) | 0 failures | 0 | ss_cold | met, extracted array |
-| Read access, fast range | at most 4 ns | 3.75 ns | ss_cold, 85 C | met, extracted array |
-| Read access, fast range (stretch) | at most 2.5 ns | 3.75 ns | ss_cold, 85 C | missed, extracted array (stretch, gates nothing) |
-| Read access, low-voltage range | at most 20 ns | 9.31 ns | ss_cold, 0 C | met, extracted array |
+| Read access, fast range | at most 4 ns | 3.686 ns | ss_cold, 85 C | met, extracted array |
+| Read access, fast range (stretch) | at most 2.5 ns | 3.686 ns | ss_cold, 85 C | missed, extracted array (stretch, gates nothing) |
+| Read access, low-voltage range | at most 20 ns | 9.384 ns | ss_cold, 0 C | met, extracted array |
 | Hold SNM at 0.85 V, mean minus 3 sigma of 40 samples | at least 50 mV | 296 mV | ff_hot, 85 C | met, schematic cell |
 | Write margin at 0.85 V, mean minus 3 sigma of 40 samples | at least 100 mV | 338 mV | sf_cold, 0 C | met, schematic cell |
 | Half-select flips at 0.85 V, 40 samples | 0 | 0 in 200 runs | all five corners | met, schematic cell |
 | Array standby current, ff, 85 C, 0.95 V | at most 500 nA | 300 nA | ff_hot | met, extracted array |
-| Read energy, tt, 1.2 V, 27 C | at most 2.5 pJ | 2.41 pJ | tt | met, extracted array |
-| Model read access against the extracted macro (model_agreement) | at most 15 % | 0.064 % (model 5.7550 ns, macro 5.7513 ns, low range); 0.024 % fast (2.3750 and 2.3756 ns) | tt, 27 C | met, model against extracted array |
+| Read energy, tt, 1.2 V, 27 C | at most 2.5 pJ | 2.343 pJ | tt | met, extracted array |
+| Model read access against the extracted macro (model_agreement) | at most 15 % | 0.488 % (model 5.8060 ns, macro 5.8345 ns, low range); 0.226 % fast (2.3270 and 2.3323 ns) | tt, 27 C | met, model against extracted array |
 | Sequencer bench on the model (sequencer_bench) | 0 failures | 0 in 3,864 accesses | tt | met, model |
 | Reset test in Icarus (sequencer_reset) | 0 unknowns | 0 | tt | met, model |
 | Routed sequencer, slack with a 5 % derate (sequencer_slack_slow, sequencer_slack_fast) | no negative slack | 0.167 ns slow, 0.124 ns fast | fast | met, routed |
@@ -59,20 +59,23 @@ The project adds rows of its own on the same runs:
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| replica_ratio, word line to STOP over word line to the slowest discharging sense output, nominal devices (access benches) | at least 1.2 | 1.79 fast (ss_cold, 0 C), 2.08 low (ss_cold, 0 C) | met, extracted array |
-| write_ratio, word-line pulse over the slowest written cell's flip (access benches) | at least 1.2 | 3.32 fast (sf_cold, 85 C), 4.16 low (ss_cold, 0 C) | met, extracted array |
-| replica_ratio over mismatch, one column beside the replica column, mean minus 3 sigma of 40 samples | at least 1.2 | 1.25 fast (ss_cold), 1.27 low (ss_cold) | met, schematic column with the drawn array's line loads |
-| write_ratio over mismatch, the same bench | at least 1.2 | 5.30 fast (ss_cold), 6.08 low (ss_cold) | met, the same |
+| replica_ratio, word line to STOP over word line to the slowest discharging sense output, nominal devices (access benches) | at least 1.2 | 1.74 fast (ss_cold, 0 C), 2.14 low (ss_cold, 0 C) | met, extracted array |
+| write_ratio, word-line pulse over the slowest written cell's flip (access benches) | at least 1.2 | 4.81 fast (sf_cold, 0 C), 4.58 low (sf_cold, 85 C) | met, extracted array |
+| write_end_margin, the last written column line below a tenth of the supply to the precharge turning on (access benches) | at least 0 ns | 0.183 ns fast (ff_hot, 0 C), 0.362 ns low (ff_hot, 85 C) | met, extracted array |
+| ready_margin, the published period less the write's DONE fall after CLK and the window after it (access benches) | at least a tenth of the period | 1.253 ns of 10 ns fast (ss_cold, 85 C), 2.931 ns of 23 ns low (ss_cold, 0 C) | met, extracted array |
+| replica_ratio over mismatch, one column beside the replica column, mean minus 3 sigma of 40 samples | at least 1.2 | 1.250 fast (ss_cold), 1.350 low (ss_cold) | met, schematic column with the drawn array's line loads |
+| write_ratio over mismatch, the same bench | at least 1.2 | 5.35 fast (ss_cold), 4.57 low (ss_cold) | met, the same |
+| model_sweep: the model's access harness at every entry of its timing table at the published periods | 0 flags, 0 read errors | 0 and 0 in 22 entries | met, model |
 | reset_write at tt: unaddressed cells kept, word old or new whole, read after the reset correct | 0 failures | 0 | met, extracted array |
-| skew at ss_cold: RA, COL, DIN and WRITE behind GO, a write and two reads, every cell checked | 0 failures, skew at least 0.3 ns | 0 failures at a skew of 0.494 ns | met, extracted array |
-| skew_low at ss_cold, 0.85 V: the same with the routed skew scaled to 0.85 V | 0 failures, skew at least 0.8 ns | 0 failures at a skew of 0.933 ns | met, extracted array |
-| The routed sequencer's largest skew of RA, COL, DIN, WRITE or MODE_LOW behind GO (sequencer_flow) | inside the skew that the skew run holds | 0.2845 ns slow, 0.1191 ns fast, against 0.494 ns held | met, routed |
+| skew at ss_cold: RA, COL, DIN and WRITE behind GO, a write and two reads, every cell checked | 0 failures, skew at least 0.3 ns | 0 failures at a skew of 0.496 ns | met, extracted array |
+| skew_low at ss_cold, 0.85 V: the same with the routed skew scaled to 0.85 V | 0 failures, skew at least 0.8 ns | 0 failures at a skew of 0.934 ns | met, extracted array |
+| The routed sequencer's largest skew of RA, COL, DIN, WRITE or MODE_LOW behind GO (sequencer_flow) | inside the skew that the skew run holds | 0.2845 ns slow, 0.1191 ns fast, against 0.496 ns held | met, routed |
 | Hold current of the drawn array alone, extracted, at tt, ss_cold and ff_hot (signoff/sram_array.toml) | at most 500 nA | 276 nA (ff_hot, 0.95 V) | met, extracted |
 | check-model: the committed stage table against a fresh characterisation at tt, both ranges (`make check-model`) | within 2 % | every stage equal to four digits | met, extracted array |
 
-The fast-range access at ss_cold and 85 C leaves 0.255 ns under 4 ns. It was 3.56 ns in the CI run of commit d3ff8d5, before the routed sequencer's launch replaced the one-flip-flop launch (doc/notes/routed_launch_cycle.rst), and 3.75 ns before the output latch was rebuilt, the SAE driver grew and the write driver's OK gate was kept low in reads (doc/notes/output_latch_access.rst). The read energy is 3.7 % under its limit. The timer's low-range delay gained a longer stage, because the mismatch bench had put replica_ratio_low at ss_cold at 1.19, under its 1.2 limit (doc/notes/replica_margin_bench.rst).
+The fast-range access at ss_cold and 85 C leaves 0.314 ns under 4 ns. It was 3.745 ns with the first drawn cell (CI run of commit 84537f0), and 3.765 ns with that cell and the write ended by logic (sim). The read energy is 6.3 % under its limit, against 2.408 pJ with the first drawn cell. The smallest write-end margin is at ff_hot, where the written lines fall fastest against the dummy line's sense; ss_cold keeps 0.47 ns (fast) and 0.99 to 1.16 ns (low).
 
-At the tt corner the read access is 2.33 ns at 0 C and 2.49 ns at 85 C in the fast range, and 5.75 ns and 5.82 ns in the low range (access_fast and access_low, same CI run). The pattern runs at tt and 27 C gave 2.42 ns and 5.87 ns as their slowest reads, at the looser tolerance of the pattern decks (2.38 ns and 5.77 ns at the tolerance of the access benches). The standby bench also prints the current of the whole macro, VDD and VDDA together: 1,332 nA at ff_hot and 0.95 V. The datasheet lists the read access of every corner. The crossings of the ranges that the corners leave out are in doc/crossings.rst (every run passed, on the netlists of commit 55d51c3), and the minimum clock periods in doc/timing.rst (9.00 ns and 20.0 ns at ss_cold, commit d6d8726).
+At the tt corner the read access is 2.28 ns at 0 C and 2.44 ns at 85 C in the fast range, and 5.80 ns and 5.87 ns in the low range (access_fast and access_low, same CI run). The pattern runs at tt and 27 C gave 2.37 ns and 5.91 ns as their slowest reads, at the looser tolerance of the pattern decks. The standby bench also prints the current of the whole macro, VDD and VDDA together: 1,332 nA at ff_hot and 0.95 V. The datasheet lists the read access of every corner. The crossings of the ranges that the corners leave out are in doc/crossings.rst, on the first drawn cell.
 
 ### Simulation cost
 
@@ -80,25 +83,25 @@ The whole-macro decks integrate with the trapezoidal rule, which moved no figure
 
 | Bench | Runs in CI | CPU time of one run |
 |---|---|---|
-| pattern_fast | 5 | 986 to 1,039 s (tt 1,011 s) |
-| pattern_low | 6 | 1,080 to 1,318 s (tt 1,318 s) |
-| access_fast, access_low | 20 | 166 to 198 s |
-| energy, standby | 2 | 147 and 113 s |
-| reset_write, skew, skew_low | 3 | 163, 200 and 208 s |
-| model (stage benches, both access runs of the macro at tt, and the model in Icarus) | 1 | 469 s |
-| replica_margin | 200 | 14.6 to 22.9 s |
-| halfselect | 200 | 8.4 to 13.9 s |
-| snm, wm | 800 | 0.2 to 0.4 s and 0.3 to 0.5 s |
-| sequencer_bench, sequencer_reset | 2 | Icarus, seconds |
-| sequencer_flow | 1 | 80 s of wall time for the whole flow |
-| `make check-model` (stage benches at tt) | 4 | 34 and 37 s for the core benches of the two ranges; the buffer benches print no CPU time |
-| array_hold (signoff/sram_array.toml) | 3 | 9.4 to 10.4 s |
+| pattern_fast | 5 | 1,654 to 1,728 s (tt 1,654 s) |
+| pattern_low | 6 | 1,959 to 2,238 s (tt 2,238 s) |
+| access_fast, access_low | 20 | 274 to 421 s |
+| energy, standby | 2 | 266 and 241 s |
+| reset_write, skew, skew_low | 3 | 298, 339 and 412 s |
+| model (stage benches, both access runs of the macro at tt, and the model in Icarus) | 1 | 839 s |
+| replica_margin | 200 | 29.2 to 49.6 s |
+| halfselect | 200 | 18.7 to 33.3 s |
+| snm, wm | 800 | 0.34 to 0.85 s and 0.52 to 1.37 s |
+| sequencer_bench, sequencer_reset, model_sweep | 3 | Icarus, seconds |
+| sequencer_flow | 1 | not timed |
+| `make check-model` (stage benches at tt) | 4 | 58 and 66 s for the core benches of the two ranges; the buffer benches print no CPU time |
+| array_hold (signoff/sram_array.toml) | 3 | 13.5 to 17.1 s |
 
-The `.ci/run` of commit b0b7686 took 3,112 s, 52 minutes, on that machine, and its runs printed 22,884 s of CPU time in all (the sum of every cpu_s, which `.ci/run` prints after the wall time). On the slower 8-core AMD EPYC (family 23) machine of the earlier runs, the CI run of 82949cb had taken 99 minutes and 44,807 s of CPU, and the run of 84537f0 136 minutes. The same savings taken off the run of 82949cb give about 85 minutes there, an estimate and not a run. The eleven pattern runs hold 54 % of the CPU time, and the run counts are set by the locked rows. doc/notes/ci_time.rst has the measurements. The mismatch bench's runs still take 1.5 to 2.3 times the 10 s aimed at on this machine (pending row replica_margin_cost).
+The `.ci/run` of commit 2c3cd16 took 5,936 s, 99 minutes, on an 8-thread Intel Xeon at 2.0 GHz, and its runs printed 43,695 s of CPU time in all (the sum of every cpu_s, which `.ci/run` prints after the wall time). That is over the 60 minutes that CI must keep on 8 cores, and it is listed in signoff/pending. The machine, not the design, doubled the time: the unchanged bit-cell decks (snm, wm) ran 1.7 to 2.7 times as long as in the CI run of commit b0b7686, which took 52 minutes and 22,884 s of CPU on an 8-core AMD EPYC (family 25). On this machine, side by side, access_fast at tt and 0 C took 337 s of CPU on commit 2dccd2c and 315 s on 2c3cd16, and two replica_margin samples at ss_cold 38.5 to 39.4 s on both, so the design itself runs no slower than before. The eleven pattern runs hold 48 % of the CPU time, and the run counts are set by the locked rows. doc/notes/ci_time.rst has the measurements. The mismatch bench's runs take 1.5 to 2.3 times the 10 s aimed at on the faster machine (pending row replica_margin_cost).
 
 ### Wire loads
 
-The array is simulated as extracted from its layout, with capacitance only. The periphery is schematic, and sram_core.sp adds estimated wire capacitance at 0.2 fF/um on the lines that run between the blocks along the drawn array (130.9 by 55.6 um): 26.2 fF on PRE_N, SAE, each COL line and GO_CORE, which cross the array's width, and 2 fF on RWL and 4 fF on STOP, because the replica column and the timer sit beside the row decoder. Wires inside a periphery block are not estimated.
+The array is simulated as extracted from its layout, with capacitance only. The periphery is schematic, and sram_core.sp adds estimated wire capacitance at 0.2 fF/um on the lines that run between the blocks along the drawn array (56.2 by 54.2 um): 11.2 fF on PRE_N, SAE, each COL line and GO_CORE, which cross the array's width, 2 fF on RWL and 4 fF on STOP, because the replica column and the timer sit beside the row decoder, and 12 fF on WRITE_END, which runs from the far row to the timer. The write driver's dummy WLA line carries the drawn wire of the heavier column line (18.7 fF, WLA0). Wires inside a periphery block are not estimated.
 
 ## Layout
 
@@ -108,7 +111,7 @@ The bit-cell array and its replica column are drawn by one Magic script, layout/
 |---|---|---|
 | Cell pitch | 3.305 um x 3.39 um (11.20 um2) | layout/sram_array.tcl |
 | Array outline (256 cells and 16 replica cells) | 56.2 um x 54.2 um, 3,047 um2, 11.9 um2 a bit | the same |
-| Array area as signoff measures it, N-well overhang included | 3,111 um2 | signoff run of signoff/sram_array.toml, commit 3bf512a |
+| Array area as signoff measures it, N-well overhang included | 3,111 um2 | CI run of commit 2c3cd16, signoff/sram_array.toml |
 | Array wiring capacitance | 1,369 fF | the same run, capacitance-only extraction |
 | Hold current of the array alone, ff, 85 C, 0.95 V, RBLs precharged | 276 nA (limit of the array row: 500 nA) | the same run, extracted |
 
@@ -134,7 +137,7 @@ The figures are from `make rules` on the layout that `make layout` draws from th
 
 ### Pictures
 
-`make pictures` runs layout/pictures.py, which draws the bit cell (doc/layout_bitcell.png) and the bottom left corner of the array (doc/layout_array_corner.png) from build/layout/sram_array.gds with KLayout and the kit's layer colours. The corner shows the replica column, the first real column, the substrate tie strips under VSS and the well tie strip under VDDA. CI does not run it, so rerun it after a change to the layout and commit the pictures.
+`make pictures` runs layout/pictures.py, which draws the bit cell (doc/layout_bitcell.png) and the bottom left corner of the array (doc/layout_array_corner.png) from build/layout/sram_array.gds with KLayout and the kit's layer colours. The corner shows the replica column, the first two real columns, the substrate tie strips under VSS and the well tie strip under VDDA. CI does not run it, so rerun it after a change to the layout and commit the pictures.
 
 ![Bit cell](doc/layout_bitcell.png)
 

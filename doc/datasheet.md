@@ -8,8 +8,7 @@ Every figure below names its source:
 
 | Source | What it is |
 |---|---|
-| CI 84537f0 | `.ci/run` on a clean clone of commit 84537f0: `signoff run` of signoff/sram64x4.toml and signoff/sram_array.toml, whole, with an empty HOME. Both ended SIGNOFF PASS. The commits after 84537f0 change documents, add one pending row of the project's own, and find the whole-macro benches' operating point by a short transient (commit 82949cb). The CI run of 82949cb gave the same row figures except the fast range's replica ratio at ss_cold, 0 C (1.786), the low range's write ratio (4.160) and the model's agreement (0.069 %, macro 2.3766 ns in the fast range), and read access within 0.21 % at every corner |
-| CI b0b7686 | the same on a clean clone of commit b0b7686, which runs the pattern benches at a looser time-step tolerance and gives the half-select bench only the write-driver slices of its data bit. Both ended SIGNOFF PASS, with the row figures of the CI run of 82949cb to the digits given here |
+| CI 2c3cd16 | `.ci/run` on a clean clone of commit 2c3cd16: `signoff run` of signoff/sram64x4.toml and signoff/sram_array.toml, whole, with an empty HOME. Both ended SIGNOFF PASS, with the redrawn bit cell, the write ended by logic and the timer that resets on GO. The commits after 2c3cd16 change documents and the project's own rows of signoff/pending only |
 | extracted | the bit-cell array as Magic extracts it from layout/sram_array.tcl (capacitance only), with the schematic periphery and its estimated wires, and the sequencer in d_cosim with the routed launch |
 | schematic | the hand-written netlists of netlist/ |
 | routed | the sequencer after the kit's stock OpenROAD flow, timed in OpenSTA with the kit's Liberty (sequencer_flow bench, `make launch`) |
@@ -30,8 +29,8 @@ The corners are tt (1.2 V, 0.9 V in the low range, 27 C), ss_cold (1.08 V, 0.85 
  +--v--------v-+   +------v-----------+         +-----v-----------+-+   |
  | row_decoder |   | write_driver     |  STOP   | replica_timer     |   |
  | 4-to-16,    |<--| RBL write drive, |<--------| detector, delay,  |   |
- | WL, VVSS,   |   | then WLA/WLB     |         | STOP, SAE, PRE_N, |   |
- | RWL drivers |   +--+--------+------+         | DONE              |   |
+ | WL, VVSS,   |   | then WLA/WLB     |-------->| STOP, SAE, PRE_N, |   |
+ | RWL drivers |   +--+--------+------+WRITE_END| DONE              |   |
  +--+------+---+      |WLA/WLB |RBL             +--^-------+--------+   |
     |WL    |VVSS      |        |      PRE_N, SAE   |RBL_REP|            |
     |      |          |        |   +---------------+-------v--------+   |
@@ -43,7 +42,7 @@ The corners are tt (1.2 V, 0.9 V in the low range, 27 C), ss_cold (1.08 V, 0.85 
  +--------------------------------------------------------------------+
 ```
 
-The sequencer registers the inputs and raises GO. A read turns the precharge off and raises the addressed word line; each RBL whose cell stores 0 discharges, and so does the replica bitline. The replica timer then raises STOP, which ends the word line and fires the sense-enable pulse SAE, and the output latches take the data. The precharge returns after SAE, and DONE tells the sequencer to drop GO. A write drives the RBLs of the four selected columns to D, then raises WLA or WLB, then the word line.
+The sequencer registers the inputs and raises GO. A read turns the precharge off and raises the addressed word line; each RBL whose cell stores 0 discharges, and so does the replica bitline. The replica timer then raises STOP, which ends the word line and fires the sense-enable pulse SAE, and the output latches take the data. The precharge returns after SAE, and DONE tells the sequencer to drop GO. A write drives the RBLs of the four selected columns to D, then raises WLA or WLB, then the word line. STOP ends the word line first and then WLA and WLB, and the precharge returns only once the write driver's dummy WLA line, drawn and loaded like a column line, has fallen at the far row (WRITE_END), so no RBL is pulled up into a cell whose WLA or WLB is still open. GO's fall resets the timer at once, and DONE falls two gates after it.
 
 ## Pins
 
@@ -74,22 +73,22 @@ Change the supply between the ranges only with EN low, and set MODE for the new 
 
 ### Read access
 
-Read access is timed from CLK at the macro pin crossing half the supply to the last Q bit crossing half the supply. The benches write row 15, read row 0 right after the write, and read the written word back (the farthest row and column select), at the published minimum period. The table gives the slower read at each corner and temperature (CI 84537f0, extracted).
+Read access is timed from CLK at the macro pin crossing half the supply to the last Q bit crossing half the supply. The benches write row 15, read row 0 right after the write, and read the written word back (the farthest row and column select), at the published minimum period. The table gives the slower read at each corner and temperature (CI 2c3cd16, extracted).
 
 | Corner | Temperature | Fast range (MODE 0) | Low-voltage range (MODE 1) |
 |---|---|---|---|
-| tt | 0 C | 2.327 ns | 5.754 ns |
-| tt | 85 C | 2.494 ns | 5.819 ns |
-| ss_cold | 0 C | 3.610 ns | 9.307 ns |
-| ss_cold | 85 C | 3.745 ns | 8.997 ns |
-| ff_hot | 0 C | 1.729 ns | 3.918 ns |
-| ff_hot | 85 C | 1.896 ns | 4.124 ns |
-| sf_cold | 0 C | 3.016 ns | 7.037 ns |
-| sf_cold | 85 C | 3.143 ns | 6.957 ns |
-| fs_hot | 0 C | 3.043 ns | 7.088 ns |
-| fs_hot | 85 C | 3.188 ns | 7.060 ns |
+| tt | 0 C | 2.280 ns | 5.805 ns |
+| tt | 85 C | 2.440 ns | 5.873 ns |
+| ss_cold | 0 C | 3.534 ns | 9.384 ns |
+| ss_cold | 85 C | 3.686 ns | 9.044 ns |
+| ff_hot | 0 C | 1.698 ns | 3.949 ns |
+| ff_hot | 85 C | 1.856 ns | 4.175 ns |
+| sf_cold | 0 C | 2.975 ns | 7.127 ns |
+| sf_cold | 85 C | 3.094 ns | 7.050 ns |
+| fs_hot | 0 C | 2.968 ns | 7.110 ns |
+| fs_hot | 85 C | 3.117 ns | 7.093 ns |
 
-The read access limit is 4 ns in the fast range and 20 ns in the low-voltage range. The slowest fast-range read leaves 0.255 ns (ss_cold, 85 C, 3.745 ns) under 4 ns. The 2.5 ns stretch goal of the fast range is met at tt and ff_hot only.
+The read access limit is 4 ns in the fast range and 20 ns in the low-voltage range. The slowest fast-range read leaves 0.314 ns (ss_cold, 85 C, 3.686 ns) under 4 ns. The 2.5 ns stretch goal of the fast range is met at tt and ff_hot only.
 
 ![Read access against supply](access_supply.png)
 
@@ -108,7 +107,7 @@ An access runs from one rising CLK edge until DONE falls again. The replica time
 | Fast | 9.00 ns | 10 ns | 5 ns |
 | Low-voltage | 20.5 ns | 23 ns | 11.5 ns |
 
-A period passes when both reads after the write return their data and the next CLK edge clears the window after the write's DONE fall (below). The minimum was bisected with `make cycle` at ss_cold, 0 and 85 C (sim, commit d7ee69b, extracted, with the first redrawn array) and confirmed at ff_hot, and the published period adds at least 10 %, rounded up to a whole nanosecond. doc/timing.rst lists every step. The ready_margin rows check the published period at every corner and temperature: the period, less the write's DONE fall after its CLK edge, less the window, must be at least a tenth of the period. At ss_cold they give 1.25 ns (fast range, 85 C) and 2.93 ns (low range, 0 C) (sim, commit af1d5ed, extracted). The low range was published at 22 ns before the write was ended by logic (doc/notes/low_range_period.rst).
+A period passes when both reads after the write return their data and the next CLK edge clears the window after the write's DONE fall (below). The minimum was bisected with `make cycle` at ss_cold, 0 and 85 C (sim, commit d7ee69b, extracted, with the first redrawn array) and confirmed at ff_hot, and the published period adds at least 10 %, rounded up to a whole nanosecond. doc/timing.rst lists every step. The ready_margin rows check the published period at every corner and temperature: the period, less the write's DONE fall after its CLK edge, less the window, must be at least a tenth of the period. At ss_cold they give 1.253 ns (fast range, 85 C) and 2.931 ns (low range, 0 C) (CI 2c3cd16, extracted). The low range was published at 22 ns before the write was ended by logic (doc/notes/low_range_period.rst).
 
 An edge that comes close to DONE's fall can be taken by some of the sequencer's registers and not by others, and can then write a word that is neither old nor new. Keep every rising edge outside the window after DONE's fall below. The window comes from the routed sequencer's DONE paths (routed, slow, typical and fast Liberty, 5 % derate) in the fast range, and from the same paths scaled by the kit cells' measured slow-down at the low supply, with 25 % margin, in the low-voltage range (`make launch`, bench/cosim/launch_table.svh). At the published minimum period an edge never falls in it. The model flags such an edge (see Views).
 
@@ -135,7 +134,7 @@ The kit's Liberty covers 1.08 and 1.32 V only. In the low-voltage range the sequ
 
 ### Reset
 
-Hold RST_N low for at least two rising CLK edges. The first access is accepted at the third rising CLK edge after RST_N rises. A reset during an access drops GO at once and holds the address and data until the second CLK edge of the reset, so a word being written ends old or new whole and no other word changes (reset_write row, CI 84537f0, extracted, tt). Q keeps no defined value through a reset until the first read after it completes. The Icarus reset test starts every register unknown and counts 0 unknown outputs after a two-edge reset (CI 84537f0, model); with one edge, RA, COL, DIN, WRITE and MODE_LOW stay unknown.
+Hold RST_N low for at least two rising CLK edges. The first access is accepted at the third rising CLK edge after RST_N rises. A reset during an access drops GO at once and holds the address and data until the second CLK edge of the reset, so a word being written ends old or new whole and no other word changes (reset_write row, CI 2c3cd16, extracted, tt). Q keeps no defined value through a reset until the first read after it completes. The Icarus reset test starts every register unknown and counts 0 unknown outputs after a two-edge reset (CI 2c3cd16, model); with one edge, RA, COL, DIN, WRITE and MODE_LOW stay unknown.
 
 ## Power
 
@@ -145,7 +144,7 @@ EN low, CLK running, RBLs precharged, checkerboard data, low-voltage range at 0.
 
 | Corner | Temperature | Array (VDDA) | Macro (VDD and VDDA) | Source |
 |---|---|---|---|---|
-| ff_hot | 85 C | 300.0 nA | 1,332 nA | CI 84537f0 |
+| ff_hot | 85 C | 300.0 nA | 1,332 nA | CI 2c3cd16 |
 | fs_hot | 85 C | 94.7 nA | 249 nA | sim, commit edeed7d |
 | tt | 27 C | 3.7 nA | 18.5 nA | sim, commit edeed7d |
 | sf_cold | 0 C | 1.7 nA | 13.4 nA | sim, commit edeed7d |
@@ -155,26 +154,28 @@ The array standby limit is 500 nA at ff, 85 C, 0.95 V.
 
 ### Energy
 
-Energy per access at tt, 1.2 V, 27 C, from VDD and VDDA over one clock period, without the sequencer (energy bench, CI 84537f0, extracted). The read discharges all 16 RBLs of its row (worst data). The write flips all four bits of its word and drives their four RBLs low.
+Energy per access at tt, 1.2 V, 27 C, from VDD and VDDA over one clock period, without the sequencer (energy bench, CI 2c3cd16, extracted). The read discharges all 16 RBLs of its row (worst data). The write flips all four bits of its word and drives their four RBLs low.
 
 | Access | Energy |
 |---|---|
-| Read | 2.408 pJ (limit 2.5 pJ) |
-| Write | 2.816 pJ |
+| Read | 2.343 pJ (limit 2.5 pJ) |
+| Write | 2.768 pJ |
 
 ## Margins
 
 | Figure | Condition | Result | Limit | Source |
 |---|---|---|---|---|
-| Hold SNM (equals read SNM), mean minus 3 sigma of 40 samples | 0.85 V, every corner, 0 and 85 C | 296 mV (ff_hot, 85 C) | at least 50 mV | CI 84537f0, schematic |
-| Write margin by WLA ramp, mean minus 3 sigma of 40 samples | the same | 338 mV (sf_cold, 0 C) | at least 100 mV | CI 84537f0, schematic |
-| Half-select flips on the written column, 40 samples | 0.85 V, every corner | 0 in 200 runs | 0 | CI b0b7686, schematic |
-| Replica ratio (word line to STOP over word line to the slowest sense), mean minus 3 sigma of 40 samples | every corner | 1.25 fast, 1.27 low (both ss_cold) | at least 1.2 | CI 84537f0, schematic column with the drawn array's line loads |
-| Write ratio (word-line pulse over the slowest flip), mean minus 3 sigma of 40 samples | every corner | 5.30 fast, 6.08 low (both ss_cold) | at least 1.2 | the same |
-| Replica ratio, nominal devices | every corner, 0 and 85 C | 1.79 fast (ss_cold, 0 C), 2.08 low (ss_cold, 0 C) | at least 1.2 | CI 84537f0, extracted |
-| Write ratio, nominal devices | every corner, 0 and 85 C | 3.32 fast (sf_cold, 85 C), 4.16 low (ss_cold, 0 C) | at least 1.2 | CI 84537f0, extracted |
-| Skew of RA, COL, DIN and WRITE behind GO that the core holds | ss_cold, fast range | 0 failures at 0.494 ns applied | the routed skew, 0.284 ns (slow Liberty) | CI 84537f0, extracted |
-| The same, low-voltage range | ss_cold, 0.85 V | 0 failures at 0.933 ns applied | 0.8 ns, the routed skew scaled to 0.85 V with 20 % margin | CI 84537f0, extracted |
+| Hold SNM (equals read SNM), mean minus 3 sigma of 40 samples | 0.85 V, every corner, 0 and 85 C | 296 mV (ff_hot, 85 C) | at least 50 mV | CI 2c3cd16, schematic |
+| Write margin by WLA ramp, mean minus 3 sigma of 40 samples | the same | 338 mV (sf_cold, 0 C) | at least 100 mV | CI 2c3cd16, schematic |
+| Half-select flips on the written column, 40 samples | 0.85 V, every corner | 0 in 200 runs | 0 | CI 2c3cd16, schematic, STOP and PRE_N from the replica timer |
+| Replica ratio (word line to STOP over word line to the slowest sense), mean minus 3 sigma of 40 samples | every corner | 1.250 fast, 1.350 low (both ss_cold) | at least 1.2 | CI 2c3cd16, schematic column with the drawn array's line loads |
+| Write ratio (word-line pulse over the slowest flip), mean minus 3 sigma of 40 samples | every corner | 5.35 fast, 4.57 low (both ss_cold) | at least 1.2 | the same |
+| Replica ratio, nominal devices | every corner, 0 and 85 C | 1.74 fast (ss_cold, 0 C), 2.14 low (ss_cold, 0 C) | at least 1.2 | CI 2c3cd16, extracted |
+| Write ratio, nominal devices | every corner, 0 and 85 C | 4.81 fast (sf_cold, 0 C), 4.58 low (sf_cold, 85 C) | at least 1.2 | CI 2c3cd16, extracted |
+| Write-end margin (the last written column line below a tenth of the supply at the far row, to the precharge turning on), nominal devices | every corner, 0 and 85 C | 0.183 ns fast (ff_hot, 0 C), 0.362 ns low (ff_hot, 85 C) | at least 0 | CI 2c3cd16, extracted |
+| Ready margin (the published period less the write's DONE fall after CLK and the window after it), nominal devices | every corner, 0 and 85 C | 1.253 ns of 10 ns fast (ss_cold, 85 C), 2.931 ns of 23 ns low (ss_cold, 0 C) | a tenth of the period | CI 2c3cd16, extracted |
+| Skew of RA, COL, DIN and WRITE behind GO that the core holds | ss_cold, fast range | 0 failures at 0.496 ns applied | the routed skew, 0.284 ns (slow Liberty) | CI 2c3cd16, extracted |
+| The same, low-voltage range | ss_cold, 0.85 V | 0 failures at 0.934 ns applied | 0.8 ns, the routed skew scaled to 0.85 V with 20 % margin | CI 2c3cd16, extracted |
 
 ![Hold butterfly](hold_butterfly.png)
 
@@ -212,16 +213,16 @@ The model has the macro's pins, with VDD and VDDA as real-valued ports, and the 
 iverilog -g2012 -I bench/cosim -I model rtl/sram_sequencer.sv model/sram_core_model.sv model/sram64x4.sv YOUR_BENCH.sv
 ```
 
-The model's read access against the extracted macro at tt, 27 C (model bench, CI 84537f0):
+The model's read access against the extracted macro at tt, 27 C (model bench, CI 2c3cd16):
 
 | Range | Model | Extracted macro | Difference | Limit |
 |---|---|---|---|---|
-| Fast | 2.3750 ns | 2.3756 ns | 0.024 % | 15 % |
-| Low-voltage | 5.7550 ns | 5.7513 ns | 0.064 % | 15 % |
+| Fast | 2.3270 ns | 2.3323 ns | 0.226 % | 15 % |
+| Low-voltage | 5.8060 ns | 5.8345 ns | 0.488 % | 15 % |
 
 ## Known limits
 
-- The drawn array's lines carry more wire than the redrawn cell aimed at: 20.75 fF on WL0 against 12 fF and 11.34 fF on RBL0 against 8 fF (design review R21, listed in signoff/pending). The fast range's read access at ss_cold, 85 C, is 3.686 ns (sim, commit af1d5ed, extracted) against the 3.6 ns that the redrawn array was budgeted at, and 4 ns remains the limit.
+- The drawn array's lines carry more wire than the redrawn cell aimed at: 20.75 fF on WL0 against 12 fF and 11.34 fF on RBL0 against 8 fF (design review R21, listed in signoff/pending). The fast range's read access at ss_cold, 85 C, is 3.686 ns (CI 2c3cd16, extracted) against the 3.6 ns that the redrawn array was budgeted at, and 4 ns remains the limit.
 - The periphery is not drawn, so the outline, its wires and its DRC and LVS are estimates or not done (Area, Verification status).
 - The low-voltage range has no Liberty: its setup and hold times and its DONE window are the fast range's scaled by measured cell ratios (Timing).
 
@@ -229,11 +230,12 @@ The model's read access against the extracted macro at tt, 27 C (model bench, CI
 
 | Check | Status | Source |
 |---|---|---|
-| DRC of the drawn array, the kit's KLayout deck | clean on the bit cell, the replica cell and the array (antenna rules not run) | CI 84537f0, signoff/sram_array.toml |
+| DRC of the drawn array, the kit's KLayout deck | clean on the bit cell, the replica cell and the array (antenna rules not run) | CI 2c3cd16, signoff/sram_array.toml |
 | LVS of the bit cell, the replica cell and the array | match on all three | the same |
-| Functional pattern, both ranges, every corner, and at 0.80 V at ss_cold | 0 failures in all 11 runs | CI b0b7686, extracted |
-| Sequencer bench on the model | 3,864 accesses, 0 failures | CI 84537f0, model |
-| Routed sequencer | slack 0.167 ns (slow) and 0.124 ns (fast), 0 route violations | CI 84537f0, routed |
-| Planted faults | all four caught: MAL and MAR gates swapped in the bit cell (write_margin, -169 mV), the sequencer's write data inverted (sequencer_bench, 1,810 failures), the replica timer's delay setting inverted (`make check-model` printed "over the 2 % allowed"), and a missing contact in the drawn bit cell (LVS of the bit cell) | CI 84537f0 |
+| Functional pattern, both ranges, every corner, and at 0.80 V at ss_cold | 0 failures in all 11 runs | CI 2c3cd16, extracted |
+| Sequencer bench on the model | 3,864 accesses, 0 failures | CI 2c3cd16, model |
+| The model's access harness at every entry of its timing table, at the published periods | 22 entries, 0 flags, 0 read errors | CI 2c3cd16, model |
+| Routed sequencer | slack 0.167 ns (slow) and 0.124 ns (fast), 0 route violations | CI 2c3cd16, routed |
+| Planted faults | all four caught: MAL and MAR gates swapped in the bit cell (write_margin, -169 mV), the sequencer's write data inverted (sequencer_bench, 1,810 failures), the replica timer's delay setting inverted (`make check-model` printed "over the 2 % allowed"), and a missing contact in the drawn bit cell (LVS of the bit cell) | CI 2c3cd16 |
 
 The periphery is not drawn, so it has no DRC or LVS. Its wires are estimated at 0.2 fF/um along the planned outline.
