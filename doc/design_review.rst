@@ -114,7 +114,7 @@ Review of the whole macro at typical
    * - R11
      - DONE fell with GO while the timer's SAE and precharge chains were still resetting, so an edge just after DONE fell got DONE back within four gates. An edge while GO was high reloaded the controls under the running access.
      - High
-     - DONE is PCH_D with the replica detector and RWL at rest, and PCH_D is the last chain to reset, so DONE stays high until the timer is at rest. The sequencer takes an edge only while GO and DONE are both low and ignores a busy edge whole (doc/notes/done_before_rest.rst).
+     - DONE is PCH_D with the replica detector and RWL at rest, and PCH_D is the last chain to reset, so DONE stays high until the timer is at rest. The sequencer takes an edge only while GO and DONE are both low and ignores a busy edge whole (doc/notes/done_before_rest.rst). Since R22, GO's fall resets every chain at once and DONE falls two gates after GO, so the timer is at rest when DONE falls.
      - pattern and access benches at every corner in CI, at the published periods. ``make cycle`` bisected the period on the extracted array at ss_cold, with the routed sequencer's launch, to 9.00 ns (fast range) and 20.0 ns (low range), each confirmed at ff_hot (commit d6d8726), and the benches run at the published 10 ns and 22 ns (doc/timing.rst, doc/notes/routed_launch_cycle.rst). sequencer_bench on the model sends edges while busy in both ranges and checks that each is ignored whole.
    * - R12
      - With WRITE 0.1 to 0.15 ns behind GO the read path opened and the write was lost. RA 0.2 ns late pulsed the old row's word line.
