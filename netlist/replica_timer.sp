@@ -19,7 +19,7 @@ XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.80u
 .ends rt_slow_long
 
 * Delay stage that GO low sets high at once
-* The wide series NMOS adds about a fifteenth to the slow pull-down.
+* The wide series NMOS adds about a fifteenth to the slow pull-down's resistance.
 .subckt rt_slow_set A GO Y VDD VSS
 XPA Y A VDD VDD sg13_lv_pmos w=0.30u l=0.50u
 XPG Y GO VDD VDD sg13_lv_pmos w=0.60u l=0.13u

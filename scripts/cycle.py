@@ -65,11 +65,11 @@ def run(folder, range_name, period_ns, corner):
         if min(ready) < 0:
             passed = False
     worst = f"{max(times):.3f} ns" if times else "none"
-    ready = f"{min(margins):.3f} ns" if margins else "none"
+    least_ready = f"{min(margins):.3f} ns" if margins else "none"
     verdict = "pass" if passed else "fail"
     print(f"{range_name} range, {period_ns:.2f} ns, {corner}: {verdict}, slowest t_access {worst}, "
-          f"ready margin {ready}", flush=True)
-    return passed, worst, ready
+          f"ready margin {least_ready}", flush=True)
+    return passed, worst, least_ready
 
 
 def bisect(folder, range_name, steps):

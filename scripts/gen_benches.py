@@ -5,6 +5,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent / "launch"))
+import launch  # noqa: E402
+
 ROWS, COLUMNS = 16, 16
 # Words of unequal bits, so swapped data bits or column selects show up
 WORDS = (0b0011, 0b0101, 0b1100, 0b1010)
@@ -30,8 +33,6 @@ RESET_WRITE_FALL_NS = 1.4
 # voltages within 10 uV at a third of the CPU time (doc/notes/ci_time.rst). standby keeps a true one.
 OPERATING_POINT = "optran 0 0 0 20p 2n 0"
 CELL = "xmacro.xcore.xarray.xr{row}c{column}"
-LAUNCH_TABLE = Path(__file__).resolve().parent.parent / "bench/cosim/launch_table.svh"
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
 # The precharge counts as on once PRE_N has fallen a tenth of the supply, and a column line as off below a tenth
 PRECHARGE_ON = 0.9
 LINE_OFF = 0.1
@@ -84,13 +85,13 @@ class Stimulus:
         return levels
 
 
-def windows(range_name, table=LAUNCH_TABLE):
+def windows(range_name, table=launch.TABLE):
     """{corner: ns} of the window after DONE's fall in a range, from the d_cosim wrapper's launch table."""
     found = dict(re.findall(rf"WINDOW_{range_name.upper()}_(\w\w)_AFTER_NS = ([0-9.]+);", Path(table).read_text()))
-    missing = [corner for corner in CORNERS if corner.upper() not in found]
+    missing = [corner for corner in launch.PROCESSES if corner.upper() not in found]
     if missing:
         raise SystemExit(f"{table} has no {range_name}-range window after DONE for {', '.join(missing)}")
-    return {corner: float(found[corner.upper()]) for corner in CORNERS}
+    return {corner: float(found[corner.upper()]) for corner in launch.PROCESSES}
 
 
 def pwl(name, node, steps, supply, start=0):
@@ -289,8 +290,8 @@ def access(range_name, period_ns=None):
     window = windows(range_name)
     lines = header(f"sram64x4 read access, {range_name} range", stimulus, supply)
     lines += ["", "* window after DONE's fall at this corner (bench/cosim/launch_table.svh)",
-              ".param window_corners={" + " + ".join(f"corner_{corner}" for corner in CORNERS) + "}",
-              ".param window_after={" + " + ".join(f"corner_{corner} * {window[corner]:.3f}" for corner in CORNERS) + "}",
+              ".param window_corners={" + " + ".join(f"corner_{corner}" for corner in launch.PROCESSES) + "}",
+              ".param window_after={" + " + ".join(f"corner_{corner} * {window[corner]:.3f}" for corner in launch.PROCESSES) + "}",
               "VWINDOW WINDOW 0 {window_after}",
               "VWINDOW_CORNERS WINDOW_CORNERS 0 {window_corners}"]
     lines += ["", "* checkerboard preload, output latches at 0"]
