@@ -33,7 +33,7 @@ The datasheet, doc/datasheet.md, gives the pins, operating conditions, timing, p
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 2c3cd16 (`signoff run` of both configurations, whole, with an empty HOME). Both signoff/sram_array.toml and signoff/sram64x4.toml ended SIGNOFF PASS, and the four planted faults were caught. signoff/pending lists three items of the project's own, which gate nothing: the mismatch bench's cost (Simulation cost), the redrawn cell's WL and RBL wire above the 12 fF and 8 fF aimed at, and the fast range's read access above the 3.6 ns that the redrawn array was budgeted at (doc/design_review.rst, R21). The whole-macro rows ran on the array as extracted from its layout (capacitance only) with the schematic periphery and its estimated wires, and the sequencer in d_cosim with the routed launch of each corner. The bit-cell rows (snm, wm, halfselect) and the mismatch bench ran on the schematic. The worst value over the corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and temperatures that each row names is shown. The commits after 2c3cd16 change documents and the project's own rows of signoff/pending only.
+Every figure below comes from one `.ci/run` on a clean clone of commit 2c3cd16 (`signoff run` of both configurations, whole, with an empty HOME). Both signoff/sram_array.toml and signoff/sram64x4.toml ended SIGNOFF PASS, and the four planted faults were caught. signoff/pending lists three items of the project's own, which gate nothing: the mismatch bench's cost (Simulation cost), the redrawn cell's WL and RBL wire above the 12 fF and 8 fF aimed at, and the fast range's read access above the 3.6 ns that the redrawn array was budgeted at (doc/design_review.rst, R21). The whole-macro rows ran on the array as extracted from its layout (capacitance only) with the schematic periphery and its estimated wires, and the sequencer in d_cosim with the routed launch of each corner. The bit-cell rows (snm, wm, halfselect) and the mismatch bench ran on the schematic. The worst value over the corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) and temperatures that each row names is shown. The commits after 2c3cd16 change documents and the project's own rows of signoff/pending, except 19493be, which has the bench generator take the window table's path and corner list from scripts/launch; the decks it writes are unchanged, and the unit tests passed on it, but CI was not run again.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|

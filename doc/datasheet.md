@@ -8,7 +8,7 @@ Every figure below names its source:
 
 | Source | What it is |
 |---|---|
-| CI 2c3cd16 | `.ci/run` on a clean clone of commit 2c3cd16: `signoff run` of signoff/sram64x4.toml and signoff/sram_array.toml, whole, with an empty HOME. Both ended SIGNOFF PASS, with the redrawn bit cell, the write ended by logic and the timer that resets on GO. The commits after 2c3cd16 change documents and the project's own rows of signoff/pending only |
+| CI 2c3cd16 | `.ci/run` on a clean clone of commit 2c3cd16: `signoff run` of signoff/sram64x4.toml and signoff/sram_array.toml, whole, with an empty HOME. Both ended SIGNOFF PASS, with the redrawn bit cell, the write ended by logic and the timer that resets on GO. The commits after 2c3cd16 change documents and the project's own rows of signoff/pending, except 19493be, which has the bench generator take the window table's path and corner list from scripts/launch; the decks it writes are unchanged, and the unit tests passed on it, but CI was not run again |
 | extracted | the bit-cell array as Magic extracts it from layout/sram_array.tcl (capacitance only), with the schematic periphery and its estimated wires, and the sequencer in d_cosim with the routed launch |
 | schematic | the hand-written netlists of netlist/ |
 | routed | the sequencer after the kit's stock OpenROAD flow, timed in OpenSTA with the kit's Liberty (sequencer_flow bench, `make launch`) |
