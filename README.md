@@ -40,7 +40,7 @@ Every figure below comes from one `.ci/run` on a clean clone of commit 2c3cd16 (
 | Functional pattern, fast range, typical corner | 0 failures | 0 | tt | met, extracted array |
 | Functional pattern, fast range, every corner | 0 failures | 0 | all five corners | met, extracted array |
 | Functional pattern, low-voltage range, every corner | 0 failures | 0 | all five corners | met, extracted array |
-| Functional pattern at 0.80 V, ss_cold (stretch) | 0 failures | 0 | ss_cold | met, extracted array |
+| Functional pattern at 0.80 V, ss_cold, 30 ns clock (stretch) | 0 failures | 0 | ss_cold | met, extracted array |
 | Read access, fast range | at most 4 ns | 3.686 ns | ss_cold, 85 C | met, extracted array |
 | Read access, fast range (stretch) | at most 2.5 ns | 3.686 ns | ss_cold, 85 C | missed, extracted array (stretch, gates nothing) |
 | Read access, low-voltage range | at most 20 ns | 9.384 ns | ss_cold, 0 C | met, extracted array |

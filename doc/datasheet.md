@@ -67,6 +67,8 @@ The sequencer registers the inputs and raises GO. A read turns the precharge off
 | Fast | 0 | 1.08 to 1.32 V | 0 to 85 C | 10 ns | 5 ns |
 | Low-voltage | 1 | 0.85 to 0.95 V | 0 to 85 C | 23 ns | 11.5 ns |
 
+Below 0.85 V the published period does not hold. The 0.80 V pattern passes with a 30 ns clock and fails at 23 ns.
+
 Change the supply between the ranges only with EN low, and set MODE for the new range at the first access after the change. The clock was characterised at a 50 % duty cycle only.
 
 ## Timing
@@ -232,7 +234,7 @@ The model's read access against the extracted macro at tt, 27 C (model bench, CI
 |---|---|---|
 | DRC of the drawn array, the kit's KLayout deck | clean on the bit cell, the replica cell and the array (antenna rules not run) | CI 2c3cd16, signoff/sram_array.toml |
 | LVS of the bit cell, the replica cell and the array | match on all three | the same |
-| Functional pattern, both ranges, every corner, and at 0.80 V at ss_cold | 0 failures in all 11 runs | CI 2c3cd16, extracted |
+| Functional pattern, both ranges, every corner, and at 0.80 V at ss_cold with a 30 ns clock (at 23 ns the 0.80 V pattern fails) | 0 failures in all 11 runs | CI 2c3cd16, extracted |
 | Sequencer bench on the model | 3,864 accesses, 0 failures | CI 2c3cd16, model |
 | The model's access harness at every entry of its timing table, at the published periods | 22 entries, 0 flags, 0 read errors | CI 2c3cd16, model |
 | Routed sequencer | slack 0.167 ns (slow) and 0.124 ns (fast), 0 route violations | CI 2c3cd16, routed |
